@@ -1,0 +1,25 @@
+* bandwidth: max-path small-signal bandwidth, selected input at 10 uA DC, others at zero (bandwidth)
+.include $ROOT/benches/drivers.inc
+XOM vdd 0 ina nb pd out kpm_outmirror
+CL out 0 1p
+VC0 c0 0 10
+VC1 c1 0 0
+VC2 c2 0 0
+VC3 c3 0 0
+VC4 c4 0 0
+VC5 c5 0 0
+VC6 c6 0 0
+VC7 c7 0 0
+* AC test current into the selected input; its driver sets the DC and loads the node as in the chain
+IZ 0 in0 DC 0 AC 1u
+.control
+set num_threads=1
+ac dec 40 100k 2g
+let h = mag(i(vao)) / 1u
+let h0 = h[0]
+let h3 = h0 / sqrt(2)
+meas ac f3 when h = h3 fall = 1
+let bw = f3 / 1e6
+echo "bw_mhz = $&bw"
+.endc
+.end
