@@ -15,11 +15,7 @@ IZ 0 in0 DC 0 AC 1u
 .control
 set num_threads=1
 ac dec 40 100k 2g
-let h = mag(i(vao)) / 1u
-let h0 = h[0]
-let h3 = h0 / sqrt(2)
-meas ac f3 when h = h3 fall = 1
-let bw = f3 / 1e6
-echo "bw_mhz = $&bw"
+let bw_h = i(vao)
 .endc
+.include $ROOT/benches/measure/bandwidth.ctl
 .end

@@ -107,7 +107,7 @@ let idd = 1e6*i(vddg)[i0]
 let v125 = 25u/gm
 let v125m = -v125
 set v125s = "$&v125"
-* meas prints its own line (x_fs_vin, and the helpers x125p, x125m); a failed one prints no value line
+* meas prints its own line (x_fs_vin, and the intermediate x125p, x125m); a failed one prints no value line
 let x_fs_vin = 0
 let x125p = 0
 let x125m = 0

@@ -42,7 +42,7 @@ set num_threads=1
 * together); a drawn, extracted block would need --schematic or another read-out
 save all @r.xdut.xrl.rbody[i]
 
-* ---- operating point at i_in = 10 uA, for the hand-back and the datasheet (not figures) ----
+* ---- operating point at i_in = 10 uA, for the datasheet (not figures) ----
 op
 echo "op: v(ina) $&v(ina) v(out) $&v(out) v(nb) $&v(nb) v(nc) $&v(nc) v(nsc) $&v(nsc) v(nsd) $&v(nsd)"
 echo "op: v(x1) $&v(xdut.x1) v(x2) $&v(xdut.x2) v(vcp) $&v(xdut.vcp)"

@@ -25,11 +25,12 @@ BC7 c7 0 V = e7 * v(vx) + (1 - e7) * 10
 
 .control
 set num_threads=1
-let worst = 0
 let ok = 1
 let vwin = 0
 let dvds = 0
 let vcl = 0
+let drvm = 0
+set maxerr_runs = ( )
 let k = 0
 while k < 8
   alterparam sel = $&k
@@ -38,45 +39,51 @@ while k < 8
   if length(v(in0)) < 81
     let ok = 0
   end
-  * current into each core input
-  let i0 = i(va0)
-  let i1 = i(va1)
-  let i2 = i(va2)
-  let i3 = i(va3)
-  let i4 = i(va4)
-  let i5 = i(va5)
-  let i6 = i(va6)
-  let i7 = i(va7)
-  let m01 = (i0 + i1 + abs(i0 - i1)) / 2
-  let m23 = (i2 + i3 + abs(i2 - i3)) / 2
-  let m45 = (i4 + i5 + abs(i4 - i5)) / 2
-  let m67 = (i6 + i7 + abs(i6 - i7)) / 2
-  let ma = (m01 + m23 + abs(m01 - m23)) / 2
-  let mb = (m45 + m67 + abs(m45 - m67)) / 2
-  let imax = (ma + mb + abs(ma - mb)) / 2
-  * current that node A sinks into the core
-  let iout = i(vao)
-  let keep = abs(v(vx) - 10) ge 1
-  let err = abs(iout - imax) * keep
-  let e = vecmax(err)
-  if e > worst
-    let worst = e
-  end
-  let last = length(iout) - 1
+
+  * currents into each core input and out of node A; +-1 uA around the tie with the other seven excluded
+  let maxerr_in0 = i(va0)
+  let maxerr_in1 = i(va1)
+  let maxerr_in2 = i(va2)
+  let maxerr_in3 = i(va3)
+  let maxerr_in4 = i(va4)
+  let maxerr_in5 = i(va5)
+  let maxerr_in6 = i(va6)
+  let maxerr_in7 = i(va7)
+  let maxerr_out = i(vao)
+  let maxerr_keep = abs(v(vx) - 10) ge 1
+  set maxerr_runs = ( $maxerr_runs $curplot )
+
+  let last = length(maxerr_out) - 1
   if k = 0
     let vwin = v(in0)[last]
     let dvds = v(xcore.xc0.d1)[last] - v(xcore.dc)[last]
     let vcl = v(in1)[last]
+
+    * drivers' output devices at the last point (input 0 at +FS): least V_DS - V_dsat of the winner's
+    * driver and of one loser's (the other six losers sit at the same point as input 1)
+    let dm = vector(8)
+    let dm[0] = abs(@m.xd0.xpo1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xd0.xpo1.msky130_fd_pr__pfet_01v8[vdsat])
+    let dm[1] = abs(@m.xd0.xpo2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xd0.xpo2.msky130_fd_pr__pfet_01v8[vdsat])
+    let dm[2] = abs(@m.xd0.xno1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xd0.xno1.msky130_fd_pr__nfet_01v8[vdsat])
+    let dm[3] = abs(@m.xd0.xno2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xd0.xno2.msky130_fd_pr__nfet_01v8[vdsat])
+    let dm[4] = abs(@m.xd1.xpo1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xd1.xpo1.msky130_fd_pr__pfet_01v8[vdsat])
+    let dm[5] = abs(@m.xd1.xpo2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xd1.xpo2.msky130_fd_pr__pfet_01v8[vdsat])
+    let dm[6] = abs(@m.xd1.xno1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xd1.xno1.msky130_fd_pr__nfet_01v8[vdsat])
+    let dm[7] = abs(@m.xd1.xno2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xd1.xno2.msky130_fd_pr__nfet_01v8[vdsat])
+    let drvm = vecmin(dm)
   end
   let k = k + 1
 end
+
+* node readings at input 0 = +FS
 if ok = 1
-  let worst_ua = worst * 1e6
   let dvds_mv = dvds * 1e3
-  echo "max_err_ua = $&worst_ua"
+  let drvm_mv = drvm * 1e3
   echo "v_win = $&vwin"
   echo "v_clamp = $&vcl"
   echo "dvds_m1_mc_mv = $&dvds_mv"
+  echo "drv_margin_mv = $&drvm_mv"
 end
 .endc
+.include $ROOT/benches/measure/maxerr.ctl
 .end

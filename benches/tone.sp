@@ -4,23 +4,25 @@ VPD pd 0 0
 VDCI dci 0 0
 * zero amplitude for the pedestal, then the 20 uA tone from 10 us (10 ns edge)
 VENV env 0 PWL(0 0 10u 0 10.01u 20)
-.save v(out) i(vdd) i(iref)
+.save v(out) v(vdd) vdd#branch
 .include $ROOT/benches/gm_cal.ctl
 .control
 tran 2n 25u 0 5n
-* pedestal: mean of OUT at zero amplitude, one ripple period before the tone
-meas tran ped avg v(out) from=8.75u to=10u
-* three whole ripple periods (8 x 100 kHz) after 10 us of settling, on a ripple peak boundary
-meas tran vmean avg v(out) from=21.25u to=25u
-meas tran vmax max v(out) from=21.25u to=25u
-meas tran vmin min v(out) from=21.25u to=25u
-meas tran iavg avg i(vdd) from=15u to=25u
-let sig = vmean - ped
-if sig > 0
-  let ripple = 100 * (vmax - vmin) / sig
-  echo "ripple_pct = $&ripple"
-end
-let pwr = -iavg * {vdd} * 1e3
-echo "power_mw = $&pwr"
+
+* pedestal: zero amplitude, one ripple period before the tone; then three whole ripple periods
+* (8 x 100 kHz) after 10 us of settling, on a ripple peak boundary
+let ripple_sig = v(out)
+set ripple_ped_from = 8.75u
+set ripple_ped_to = 10u
+set ripple_window_from = 21.25u
+set ripple_window_to = 25u
+
+* supply power with the tone on, reference current included (IREF hangs on vdd)
+let power_v = v(vdd)
+let power_i = vdd#branch
+set power_from = 15u
+set power_to = 25u
 .endc
+.include $ROOT/benches/measure/ripple.ctl
+.include $ROOT/benches/measure/power.ctl
 .end

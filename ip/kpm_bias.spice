@@ -29,7 +29,8 @@ XPPC PC PC PCS VDD sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.5
 XNPC PC IREF VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPCOFF PC PDB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* VC1: core cascode gate; replica at the density of a 10 uA winner in the core's W=32 cascode
+* VC1: core cascode gate, 0.24 V (5 uA in 48 kohm) above a W=16 L=0.5 diode, so the M1 and Mc bottoms
+* keep about 0.2 V of V_DS at a 10 uA winner
 XPVC VC1 PB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNVC VC1 VC1 VCS VSS sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
 XRVC VCS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=48
@@ -40,7 +41,7 @@ XVCOFF VC1 PD VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd
 XPVB VB1 PB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XN3R VB1 VB1 R2 R2 sky130_fd_pr__nfet_01v8 W=40 L=1 nf=20 ad=5.8 as=6.38 pd=45.8 ps=50.38
 XN2R R2 R2 R1 R1 sky130_fd_pr__nfet_01v8 W=32 L=0.5 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22
-XNAR R1 R1 VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
+XNAR R1 R1 VSS VSS sky130_fd_pr__nfet_01v8 W=24 L=0.5 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
 XVBOFF VB1 PD VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * wake-up: while PB is still high after PD falls, WK pulls PB down with about 50 uA.

@@ -12,7 +12,7 @@
 * at 0.25 V; the buses run 0.88 uA per unit, so copy bottoms sit at V_DS 0.32 V (N), V_SD 0.33 V (P).
 * Operating point at tt, 1.8 V, x = 0, INk held at 1.0 V (benches/combiner.sp): NC 1.007 V, PC 0.423 V,
 * GNP/GNM 0.635 V, GPP/GPM 0.693 V; least V_DS - V_dsat 108 mV (P cascode, 5 uA copy, INk at 1.25 V).
-* At 1.62 V the P cascodes lose saturation at INk = 1.25 V (-48 mV at tt models): see the note on PC in the hand-back.
+* At 1.62 V the P cascodes lose saturation at INk = 1.25 V (-48 mV at tt models); PC then needs to sit lower.
 * Kit devices only (nfet_01v8, pfet_01v8); no m=; junction areas from the finger count (0.29 um diffusion).
 * Budget rows served: static_error (r_out), linearity_mismatch (offsets, R6), ripple (ratio of k).
 .subckt kpm_combiner VDD VSS GNPI GNMI GPPI GPMI GNPQ GNMQ GPPQ GPMQ NC PC IN0 IN1 IN2 IN3 IN4 IN5 IN6 IN7

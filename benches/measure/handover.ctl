@@ -1,0 +1,49 @@
+* handover.ctl: output lag at a winner change. $handover_runs lists plots in pairs, a ramp at tone speed and
+* the same ramp much slower. Each plot holds the currents of the two crossing inputs (ho_a, ho_b), the output
+* current (ho_out), in amperes, and as scalars the windows ho_from, ho_cross, ho_to (steady before
+* the crossing, then around it), the slope of each input ho_rate (uA/us) and the crossing level ho_level (uA).
+* The dip is the largest rise of max(a, b) - out over its steady value. For each pair it prints handover_ns,
+* the extra dip of the fast ramp over the slope, dip_pct (the fast dip over the level) and tie_dip_ua (the
+* slow dip, the static part of the tie).
+.control
+set ho_phase = 0
+foreach ho_run $handover_runs
+  setplot $ho_run
+  let ho_max = (ho_a + ho_b + abs(ho_a - ho_b)) / 2
+  let ho_deficit = ho_max - ho_out
+  let ho_t0 = vecmax(ho_from)
+  let ho_t1 = vecmax(ho_cross)
+  let ho_t2 = vecmax(ho_to)
+  let ho_d0 = 1e30
+  let ho_dpk = 1e30
+  meas tran ho_d0 avg ho_deficit from=$&ho_t0 to=$&ho_t1
+  meas tran ho_dpk max ho_deficit from=$&ho_t1 to=$&ho_t2
+  let ho_dip = ho_dpk - ho_d0
+  * a window that the record does not cover keeps the marker 1e30
+  if ho_d0 < 1e29 and ho_dpk < 1e29 and ho_t2 le vecmax(time) * 1.000001
+    set ho_dip_str = $&ho_dip
+  else
+    set ho_dip_str = 1e30
+  end
+
+  * pairs: the fast run keeps its dip, slope and level; the slow run completes the pair
+  if $ho_phase = 0
+    set ho_fast_dip = $ho_dip_str
+    let ho_r = vecmax(ho_rate)
+    let ho_l = vecmax(ho_level)
+    set ho_fast_rate = $&ho_r
+    set ho_fast_level = $&ho_l
+    set ho_phase = 1
+  else
+    if $ho_fast_dip < 1e29 and $ho_dip_str < 1e29
+      let ho_lag = ($ho_fast_dip - $ho_dip_str) * 1e6 / $ho_fast_rate * 1e3
+      let ho_pct = 100 * $ho_fast_dip * 1e6 / $ho_fast_level
+      let ho_tie = $ho_dip_str * 1e6
+      echo "handover_ns = $&ho_lag"
+      echo "dip_pct = $&ho_pct"
+      echo "tie_dip_ua = $&ho_tie"
+    end
+    set ho_phase = 0
+  end
+end
+.endc

@@ -1,0 +1,38 @@
+* maxerr.ctl: static max error, worst |i_out - max(i_0..i_7)| in uA over every judged point of every run.
+* Each plot named in $maxerr_runs holds the input currents maxerr_in0..maxerr_in7, the output current
+* maxerr_out (amperes) and maxerr_keep (1 where the point is judged, 0 around a tie). A run that lacks any
+* of them, or judges no point, leaves the figure unprinted.
+.control
+set maxerr_worst = 0
+set maxerr_count = 0
+set maxerr_total = 0
+foreach maxerr_run $maxerr_runs
+  setplot $maxerr_run
+  let maxerr_n = $maxerr_total + 1
+  set maxerr_total = $&maxerr_n
+
+  * max of eight as a tree of two-input maxima, (a + b + |a - b|) / 2
+  let maxerr_01 = (maxerr_in0 + maxerr_in1 + abs(maxerr_in0 - maxerr_in1)) / 2
+  let maxerr_23 = (maxerr_in2 + maxerr_in3 + abs(maxerr_in2 - maxerr_in3)) / 2
+  let maxerr_45 = (maxerr_in4 + maxerr_in5 + abs(maxerr_in4 - maxerr_in5)) / 2
+  let maxerr_67 = (maxerr_in6 + maxerr_in7 + abs(maxerr_in6 - maxerr_in7)) / 2
+  let maxerr_a = (maxerr_01 + maxerr_23 + abs(maxerr_01 - maxerr_23)) / 2
+  let maxerr_b = (maxerr_45 + maxerr_67 + abs(maxerr_45 - maxerr_67)) / 2
+  let maxerr_max = (maxerr_a + maxerr_b + abs(maxerr_a - maxerr_b)) / 2
+  let maxerr_e = vecmax(abs(maxerr_out - maxerr_max) * maxerr_keep)
+  let maxerr_judged = vecmax(maxerr_keep)
+  let maxerr_w = $maxerr_worst
+  if maxerr_judged > 0 and length(maxerr_out) = length(maxerr_in7)
+    let maxerr_c = $maxerr_count + 1
+    set maxerr_count = $&maxerr_c
+    if maxerr_e > maxerr_w
+      set maxerr_worst = $&maxerr_e
+    end
+  end
+end
+let maxerr_all = $maxerr_count - $maxerr_total
+let maxerr_ua = $maxerr_worst * 1e6
+if maxerr_all = 0 and $maxerr_total > 0
+  echo "max_err_ua = $&maxerr_ua"
+end
+.endc
