@@ -6,14 +6,19 @@ SIM := build/signoff/kokphasemax.sim
 
 .PHONY: typical test signoff tools
 
-# the chain's benches at the typical corner, then one results table
+# the chain's benches at the typical corner, then one results table; a missed row is a result, but a
+# bench that gave no value (or no table) fails the job
 typical: tools
-	@status=0; \
-	for bench in $(CHAIN); do \
-	  signoff sim $(CONFIG) $$bench --corner tt > build/typical.$$bench.log 2>&1 || status=1; \
+	@for bench in $(CHAIN); do \
+	  rm -f $(SIM).$$bench/spec/table.md; \
+	  signoff sim $(CONFIG) $$bench --corner tt > build/typical.$$bench.log 2>&1; \
 	done; \
 	head -n 2 $(SIM).track/spec/table.md; \
-	for bench in $(CHAIN); do tail -n +3 $(SIM).$$bench/spec/table.md; done; \
+	status=0; \
+	for bench in $(CHAIN); do \
+	  tail -n +3 $(SIM).$$bench/spec/table.md || status=1; \
+	  if grep -q 'not measured' $(SIM).$$bench/spec/table.md; then status=1; fi; \
+	done; \
 	exit $$status
 
 # the tests of the project's own measurement code
