@@ -1,6 +1,7 @@
 * kpm_bias: cascoded mirror tree from one bench current; biases for the Gm, combiner, core and out mirror
 * Ports: VDD VSS IREF PD PB NC PC VC1 VB1; IREF takes 10 uA and is itself the NMOS gate bus NB
-* Operating point at tt, 1.8 V: NB 0.83 V, PB 0.49 V, NC 0.93 V, PC 0.64 V, VC1 0.80 V, VB1 1.37 V
+* Operating point at tt, 1.8 V (benches/offsets.sp): NB 0.76 V, PB 0.52 V, NC 1.00 V, PC 0.43 V, VC1 0.89 V, VB1 1.56 V;
+* at ss_cold VB1 is 1.60 V, 20 mV below VDD, short of the plan's 0.1 V
 * Unit: NMOS W=2 L=2 and PMOS W=4 L=2 carry 5 uA; PD high parks every gate on its off rail
 .subckt kpm_bias VDD VSS IREF PD PB NC PC VC1 VB1
 

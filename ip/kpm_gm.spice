@@ -10,7 +10,8 @@
 * Current budget at tt (I_DD 107 uA of <= 150): two PB loads 2 x 39 uA, which carry the tail (50 uA, 10 units)
 *   and fold 2 x S into GNP/GNM; N->P copies 2 x S into GPP/GPM. The plan's 80 uA assumed a smaller S.
 * Budget rows it serves: linearity (compression 0.17 dB at 1.25 FS), settling (bus poles 12.9 MHz at zero,
-*   2.9 MHz on a bus at its least current, 2.5 uA), power; offset (R6) is not yet checked under mismatch.
+*   2.9 MHz on a bus at its least current, 2.5 uA), power; offset (R6): the offsets bench finds 0.17 to 1.04 uA
+*   at the core inputs over 10 samples, over its budget
 * Kit devices only: nfet_01v8, pfet_01v8, res_high_po; no m= on subcircuits; junction areas given.
 .subckt kpm_gm VDD VSS INP INN NB PB NC PC GNP GNM GPP GPM
 

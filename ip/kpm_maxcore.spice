@@ -18,7 +18,7 @@ XM3 VDD VB1 IN IN sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 p
 XM4 IN VCM VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * M5 source-coupled min selector, iso: wide for a small V_GS, so VCM sits high
 XM5 VDD IN VCM VCM sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
-* dominant pole at the input: with it the max loop keeps 55 deg of phase margin against the v_a pole
+* dominant pole at the input: with it the max loop keeps 53 deg or more of phase margin against the v_a pole
 XCC IN VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 * estimated wire load of the input node
 CW IN VSS 10f

@@ -62,8 +62,8 @@ measured". The bench also prints the low-frequency loop gain of every point (lg0
 
 ## The minimum loop reaches only about -2 uA
 
-Seen: stability, tt: with every input negative the minimum loop has 19 dB of loop gain at -2 uA (phase
-margin 69 deg), but -20 dB at -10 uA and -28 dB at -20 uA.
+Seen: stability, tt: with every input negative the minimum loop has 21 dB of loop gain at -2 uA (phase
+margin 69 deg), but -89 dB at -10 uA and -102 dB at -20 uA. At ss_cold it has no gain even at -2 uA.
 
 Cause: the M3 loser clamps (R1) hold every falling input node near v_clamp and carry a negative input current
 before the M4 limiter does. M4 (W=1 L=2, chosen so its class-AB standing current stays below 1 uA with a
@@ -72,6 +72,27 @@ so the chain's rows do not see it, but the core is not bidirectional beyond abou
 
 Fix: open. The stability row stays pending. The clamp must hand a negative winner to its M4, either by a clamp
 that turns off when every input is negative or by an M4 strong enough to hold the node above v_clamp.
+
+## The stability bench held node A with a voltage source
+
+Seen: stability bench, first version: node A sat on an ideal 0.7 V source, so the core was not loaded by its
+next stage.
+
+Cause: a shortcut to read the Mc and Md currents without the out mirror's input pole.
+
+Fix: node A drives the out mirror, as in the chain; the ammeter between them reads the loop's return. The max
+loop's phase margins moved by less than 0.3 deg at tt, and the minimum loop's at -2 uA from 66.4 to 69.3 deg.
+
+## Measure windows past the end of the record
+
+Seen: known-answer cases of benches/measure: a linearity window that ran past the end of the record still
+gave a figure.
+
+Cause: ngspice's `meas ... from to` cuts a window at the end of the record instead of failing.
+
+Fix: every measure checks that its windows lie inside the record and prints nothing otherwise; the cases
+lin_short_record, ripple_short_record and settle_short_record keep it so. The same cases showed that a
+one-point vector cannot be indexed, so the settling measure takes its edges as a list.
 
 ## The combiner's P outputs at 1.62 V
 
@@ -82,30 +103,10 @@ Cause: PC holds the P copies at 0.25 V of V_SD, and at 1.62 V there is not enoug
 Fix: open, tied to R2: v_win at +FS is 1.37 V at tt, above the 1.25 V budget. Recorded in the winner_node
 and driver_window rows.
 
-## Output mirror node A at ss_cold
-
-Seen: outmirror bench, ss_cold: node A falls near 0.3 V at 25 uA with a plain PMOS diode.
-
-Cause: |V_T| of the pfet rises by about 0.15 V at ss and -40 C, and node A must stay above the Mc cascode's
-drain plus V_dsat (R4).
-
-Fix: a low-voltage cascode mirror with wide (W=40 L=1) bottom devices in moderate inversion; its cascode
-gates sit 0.18 V below node A through R_S (80 kohm) fed by the 2.3 uA IBO sink, which is also the pedestal.
-Node A is 0.675 V at 25 uA at tt.
-
-## Transconductor input common mode
-
-Seen: gm_window, tt: with the plan's PMOS diode loads the pair had no common-mode window (R3).
-
-Cause: a PMOS diode above the pair leaves about 0.4 V at ss_cold.
-
-Fix: PMOS current-source loads with the signal folded into NMOS bus diodes and one tail at the centre tap of
-R_S. The pair's common mode is 1.40 V, set by the pair's own needs; 73 mV of least margin at tt, and still
-saturated 0.1 V either side.
-
 ## Handover lag above its budget
 
-Seen: handover, tt: 111 ns at 20 uA and 149 ns at 2 uA against a budget of 56 ns (2 deg at 100 kHz).
+Seen: handover, tt: 111 ns at 20 uA and 149 ns at 2 uA against a budget of 56 ns (2 deg at 100 kHz); 290 ns
+at 2 uA at ss_cold, where V_B1 reaches 1.60 V with VDD at 1.62 V and its PMOS source runs in triode.
 
 Cause: a losing input node sits at v_clamp (0.79 V at tt) and must climb to v_win (1.2 to 1.37 V) on about
 0.3 pF (its MIM capacitor, the driver's two output devices, M1's cascode and M3, M4, M5), charged by a

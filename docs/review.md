@@ -23,7 +23,8 @@ with 10 fixed seeds), on the netlists of this commit. "Open" means the row stand
 ## Notes on the open findings
 
 R1: the lag comes from the charge a losing node needs to reach v_win, about 0.3 pF times 0.4 V at tt against
-a budget of 0.02 pC. The ripple row holds (9.4% at tt, 9.5% at ff_hot against 12%), so the lag is not yet a
+a budget of 0.02 pC. At ss_cold V_B1 reaches 1.60 V with VDD at 1.62 V (the plan leaves 0.1 V), so the
+PMOS source that feeds the replica runs in triode there; the lag is 290 ns at 2 uA. The ripple row holds (9.4% at tt, 9.5% at ff_hot against 12%), so the lag is not yet a
 failure of a binding row.
 
 R2: M1 and Ma were narrowed to W=12 for the max loop's phase margin (docs/design-notes.md), which raised
