@@ -69,6 +69,10 @@ XLPM3 cpm2 gpm vdd vdd sky130_fd_pr__pfet_01v8 W=96 L=2 nf=24 ad=13.92 as=15.08 
 XLPM4 h09 pc cpm2 vdd sky130_fd_pr__pfet_01v8 W=96 L=0.5 nf=24 ad=13.92 as=15.08 pd=103 ps=111.5
 
 .control
+* every device of the block, for the least V_DS - V_dsat
+set margin_devices = ( m.xdut.xm1.msky130_fd_pr__nfet_01v8 m.xdut.xm2.msky130_fd_pr__nfet_01v8 m.xdut.xm3.msky130_fd_pr__nfet_01v8 m.xdut.xm4.msky130_fd_pr__pfet_01v8 m.xdut.xm5.msky130_fd_pr__pfet_01v8 m.xdut.xm6.msky130_fd_pr__pfet_01v8 m.xdut.xm7.msky130_fd_pr__pfet_01v8 )
+set margin_devices = ( $margin_devices m.xdut.xm8.msky130_fd_pr__nfet_01v8 m.xdut.xm9.msky130_fd_pr__nfet_01v8 m.xdut.xm10.msky130_fd_pr__nfet_01v8 m.xdut.xm11.msky130_fd_pr__nfet_01v8 m.xdut.xm12.msky130_fd_pr__nfet_01v8 m.xdut.xm13.msky130_fd_pr__nfet_01v8 )
+set margin_devices = ( $margin_devices m.xdut.xm14.msky130_fd_pr__nfet_01v8 m.xdut.xm15.msky130_fd_pr__nfet_01v8 m.xdut.xm16.msky130_fd_pr__pfet_01v8 m.xdut.xm17.msky130_fd_pr__pfet_01v8 m.xdut.xm18.msky130_fd_pr__pfet_01v8 m.xdut.xm19.msky130_fd_pr__pfet_01v8 )
 set num_threads=1
 save v(vd) v(nb) v(pb) v(nc) v(pc) v(rn1) v(rp1) v(vdd)
 save v(gnp) v(gnm) v(gpp) v(gpm) v(xdut.t) v(xdut.sp) v(xdut.d1) v(xdut.d2)
@@ -114,90 +118,14 @@ let x125m = 0
 meas dc x_fs_vin when x=20u
 meas dc x125p find x at=v125
 meas dc x125m find x at=v125m
-let pen = (abs(v(vd)) gt v125)*10
-let mmin = 1e6
-let m1 = vecmin(abs(@m.xdut.xm1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xm1.msky130_fd_pr__nfet_01v8[vdsat]) + pen)*1000
-if m1 < mmin
-  let mmin = m1
-end
-let m2 = vecmin(abs(@m.xdut.xm2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xm2.msky130_fd_pr__nfet_01v8[vdsat]) + pen)*1000
-if m2 < mmin
-  let mmin = m2
-end
-let m3 = vecmin(abs(@m.xdut.xm3.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xm3.msky130_fd_pr__nfet_01v8[vdsat]) + pen)*1000
-if m3 < mmin
-  let mmin = m3
-end
-let m4 = vecmin(abs(@m.xdut.xm4.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xm4.msky130_fd_pr__pfet_01v8[vdsat]) + pen)*1000
-if m4 < mmin
-  let mmin = m4
-end
-let m5 = vecmin(abs(@m.xdut.xm5.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xm5.msky130_fd_pr__pfet_01v8[vdsat]) + pen)*1000
-if m5 < mmin
-  let mmin = m5
-end
-let m6 = vecmin(abs(@m.xdut.xm6.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xm6.msky130_fd_pr__pfet_01v8[vdsat]) + pen)*1000
-if m6 < mmin
-  let mmin = m6
-end
-let m7 = vecmin(abs(@m.xdut.xm7.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xm7.msky130_fd_pr__pfet_01v8[vdsat]) + pen)*1000
-if m7 < mmin
-  let mmin = m7
-end
-let m8 = vecmin(abs(@m.xdut.xm8.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xm8.msky130_fd_pr__nfet_01v8[vdsat]) + pen)*1000
-if m8 < mmin
-  let mmin = m8
-end
-let m9 = vecmin(abs(@m.xdut.xm9.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xm9.msky130_fd_pr__nfet_01v8[vdsat]) + pen)*1000
-if m9 < mmin
-  let mmin = m9
-end
-let m10 = vecmin(abs(@m.xdut.xm10.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xm10.msky130_fd_pr__nfet_01v8[vdsat]) + pen)*1000
-if m10 < mmin
-  let mmin = m10
-end
-let m11 = vecmin(abs(@m.xdut.xm11.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xm11.msky130_fd_pr__nfet_01v8[vdsat]) + pen)*1000
-if m11 < mmin
-  let mmin = m11
-end
-let m12 = vecmin(abs(@m.xdut.xm12.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xm12.msky130_fd_pr__nfet_01v8[vdsat]) + pen)*1000
-if m12 < mmin
-  let mmin = m12
-end
-let m13 = vecmin(abs(@m.xdut.xm13.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xm13.msky130_fd_pr__nfet_01v8[vdsat]) + pen)*1000
-if m13 < mmin
-  let mmin = m13
-end
-let m14 = vecmin(abs(@m.xdut.xm14.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xm14.msky130_fd_pr__nfet_01v8[vdsat]) + pen)*1000
-if m14 < mmin
-  let mmin = m14
-end
-let m15 = vecmin(abs(@m.xdut.xm15.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xm15.msky130_fd_pr__nfet_01v8[vdsat]) + pen)*1000
-if m15 < mmin
-  let mmin = m15
-end
-let m16 = vecmin(abs(@m.xdut.xm16.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xm16.msky130_fd_pr__pfet_01v8[vdsat]) + pen)*1000
-if m16 < mmin
-  let mmin = m16
-end
-let m17 = vecmin(abs(@m.xdut.xm17.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xm17.msky130_fd_pr__pfet_01v8[vdsat]) + pen)*1000
-if m17 < mmin
-  let mmin = m17
-end
-let m18 = vecmin(abs(@m.xdut.xm18.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xm18.msky130_fd_pr__pfet_01v8[vdsat]) + pen)*1000
-if m18 < mmin
-  let mmin = m18
-end
-let m19 = vecmin(abs(@m.xdut.xm19.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xm19.msky130_fd_pr__pfet_01v8[vdsat]) + pen)*1000
-if m19 < mmin
-  let mmin = m19
-end
+* judged: the sweep within +-1.25 FS
+let margin_judged = abs(v(vd)) le v125
+set margin_runs = ( $curplot margin_mv )
 
 if gm > 0
   echo "gm_uav = $&gmu"
   echo "s_ua = $&snu"
   echo "idd_ua = $&idd"
-  echo "margin_mv = $&mmin"
 end
 if x125p > 0
   if x125m < 0
@@ -238,189 +166,16 @@ echo "op_tail_vdsat = $&op_tail_vdsat"
 echo "op_load_vdsat = $&op_load_vdsat"
 echo "op_ncrep_vds = $&op_ncrep_vds"
 echo "op_pcrep_vsd = $&op_pcrep_vsd"
-echo "margin_xm1_pair_inp_mv = $&m1"
-echo "margin_xm2_pair_inn_mv = $&m2"
-echo "margin_xm3_tail_mv = $&m3"
-echo "margin_xm4_load_d1_mv = $&m4"
-echo "margin_xm5_load_d2_mv = $&m5"
-echo "margin_xm6_fold_d1_mv = $&m6"
-echo "margin_xm7_fold_d2_mv = $&m7"
-echo "margin_xm8_gnp_diode_mv = $&m8"
-echo "margin_xm9_gnp_casc_mv = $&m9"
-echo "margin_xm10_gnm_diode_mv = $&m10"
-echo "margin_xm11_gnm_casc_mv = $&m11"
-echo "margin_xm12_gnp_copy_mv = $&m12"
-echo "margin_xm13_gnp_copy_casc_mv = $&m13"
-echo "margin_xm14_gnm_copy_mv = $&m14"
-echo "margin_xm15_gnm_copy_casc_mv = $&m15"
-echo "margin_xm16_gpp_diode_mv = $&m16"
-echo "margin_xm17_gpp_casc_mv = $&m17"
-echo "margin_xm18_gpm_diode_mv = $&m18"
-echo "margin_xm19_gpm_casc_mv = $&m19"
 
 * ---- 2. CM window: the same sweep with the input CM 0.1 V below and above the nominal 1.40 V
 alter VCM dc = 1.30
 dc VDIF -0.4 0.4 2.5m
-let pen = (abs(v(vd)) gt $v125s)*10
-let mminlo = 1e6
-let m1 = vecmin(abs(@m.xdut.xm1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xm1.msky130_fd_pr__nfet_01v8[vdsat]) + pen)*1000
-if m1 < mminlo
-  let mminlo = m1
-end
-let m2 = vecmin(abs(@m.xdut.xm2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xm2.msky130_fd_pr__nfet_01v8[vdsat]) + pen)*1000
-if m2 < mminlo
-  let mminlo = m2
-end
-let m3 = vecmin(abs(@m.xdut.xm3.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xm3.msky130_fd_pr__nfet_01v8[vdsat]) + pen)*1000
-if m3 < mminlo
-  let mminlo = m3
-end
-let m4 = vecmin(abs(@m.xdut.xm4.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xm4.msky130_fd_pr__pfet_01v8[vdsat]) + pen)*1000
-if m4 < mminlo
-  let mminlo = m4
-end
-let m5 = vecmin(abs(@m.xdut.xm5.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xm5.msky130_fd_pr__pfet_01v8[vdsat]) + pen)*1000
-if m5 < mminlo
-  let mminlo = m5
-end
-let m6 = vecmin(abs(@m.xdut.xm6.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xm6.msky130_fd_pr__pfet_01v8[vdsat]) + pen)*1000
-if m6 < mminlo
-  let mminlo = m6
-end
-let m7 = vecmin(abs(@m.xdut.xm7.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xm7.msky130_fd_pr__pfet_01v8[vdsat]) + pen)*1000
-if m7 < mminlo
-  let mminlo = m7
-end
-let m8 = vecmin(abs(@m.xdut.xm8.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xm8.msky130_fd_pr__nfet_01v8[vdsat]) + pen)*1000
-if m8 < mminlo
-  let mminlo = m8
-end
-let m9 = vecmin(abs(@m.xdut.xm9.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xm9.msky130_fd_pr__nfet_01v8[vdsat]) + pen)*1000
-if m9 < mminlo
-  let mminlo = m9
-end
-let m10 = vecmin(abs(@m.xdut.xm10.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xm10.msky130_fd_pr__nfet_01v8[vdsat]) + pen)*1000
-if m10 < mminlo
-  let mminlo = m10
-end
-let m11 = vecmin(abs(@m.xdut.xm11.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xm11.msky130_fd_pr__nfet_01v8[vdsat]) + pen)*1000
-if m11 < mminlo
-  let mminlo = m11
-end
-let m12 = vecmin(abs(@m.xdut.xm12.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xm12.msky130_fd_pr__nfet_01v8[vdsat]) + pen)*1000
-if m12 < mminlo
-  let mminlo = m12
-end
-let m13 = vecmin(abs(@m.xdut.xm13.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xm13.msky130_fd_pr__nfet_01v8[vdsat]) + pen)*1000
-if m13 < mminlo
-  let mminlo = m13
-end
-let m14 = vecmin(abs(@m.xdut.xm14.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xm14.msky130_fd_pr__nfet_01v8[vdsat]) + pen)*1000
-if m14 < mminlo
-  let mminlo = m14
-end
-let m15 = vecmin(abs(@m.xdut.xm15.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xm15.msky130_fd_pr__nfet_01v8[vdsat]) + pen)*1000
-if m15 < mminlo
-  let mminlo = m15
-end
-let m16 = vecmin(abs(@m.xdut.xm16.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xm16.msky130_fd_pr__pfet_01v8[vdsat]) + pen)*1000
-if m16 < mminlo
-  let mminlo = m16
-end
-let m17 = vecmin(abs(@m.xdut.xm17.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xm17.msky130_fd_pr__pfet_01v8[vdsat]) + pen)*1000
-if m17 < mminlo
-  let mminlo = m17
-end
-let m18 = vecmin(abs(@m.xdut.xm18.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xm18.msky130_fd_pr__pfet_01v8[vdsat]) + pen)*1000
-if m18 < mminlo
-  let mminlo = m18
-end
-let m19 = vecmin(abs(@m.xdut.xm19.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xm19.msky130_fd_pr__pfet_01v8[vdsat]) + pen)*1000
-if m19 < mminlo
-  let mminlo = m19
-end
-echo "margin_cm_lo_mv = $&mminlo"
+let margin_judged = abs(v(vd)) le $v125s
+set margin_runs = ( $margin_runs $curplot margin_cm_lo_mv )
 alter VCM dc = 1.50
 dc VDIF -0.4 0.4 2.5m
-let pen = (abs(v(vd)) gt $v125s)*10
-let mminhi = 1e6
-let m1 = vecmin(abs(@m.xdut.xm1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xm1.msky130_fd_pr__nfet_01v8[vdsat]) + pen)*1000
-if m1 < mminhi
-  let mminhi = m1
-end
-let m2 = vecmin(abs(@m.xdut.xm2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xm2.msky130_fd_pr__nfet_01v8[vdsat]) + pen)*1000
-if m2 < mminhi
-  let mminhi = m2
-end
-let m3 = vecmin(abs(@m.xdut.xm3.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xm3.msky130_fd_pr__nfet_01v8[vdsat]) + pen)*1000
-if m3 < mminhi
-  let mminhi = m3
-end
-let m4 = vecmin(abs(@m.xdut.xm4.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xm4.msky130_fd_pr__pfet_01v8[vdsat]) + pen)*1000
-if m4 < mminhi
-  let mminhi = m4
-end
-let m5 = vecmin(abs(@m.xdut.xm5.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xm5.msky130_fd_pr__pfet_01v8[vdsat]) + pen)*1000
-if m5 < mminhi
-  let mminhi = m5
-end
-let m6 = vecmin(abs(@m.xdut.xm6.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xm6.msky130_fd_pr__pfet_01v8[vdsat]) + pen)*1000
-if m6 < mminhi
-  let mminhi = m6
-end
-let m7 = vecmin(abs(@m.xdut.xm7.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xm7.msky130_fd_pr__pfet_01v8[vdsat]) + pen)*1000
-if m7 < mminhi
-  let mminhi = m7
-end
-let m8 = vecmin(abs(@m.xdut.xm8.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xm8.msky130_fd_pr__nfet_01v8[vdsat]) + pen)*1000
-if m8 < mminhi
-  let mminhi = m8
-end
-let m9 = vecmin(abs(@m.xdut.xm9.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xm9.msky130_fd_pr__nfet_01v8[vdsat]) + pen)*1000
-if m9 < mminhi
-  let mminhi = m9
-end
-let m10 = vecmin(abs(@m.xdut.xm10.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xm10.msky130_fd_pr__nfet_01v8[vdsat]) + pen)*1000
-if m10 < mminhi
-  let mminhi = m10
-end
-let m11 = vecmin(abs(@m.xdut.xm11.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xm11.msky130_fd_pr__nfet_01v8[vdsat]) + pen)*1000
-if m11 < mminhi
-  let mminhi = m11
-end
-let m12 = vecmin(abs(@m.xdut.xm12.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xm12.msky130_fd_pr__nfet_01v8[vdsat]) + pen)*1000
-if m12 < mminhi
-  let mminhi = m12
-end
-let m13 = vecmin(abs(@m.xdut.xm13.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xm13.msky130_fd_pr__nfet_01v8[vdsat]) + pen)*1000
-if m13 < mminhi
-  let mminhi = m13
-end
-let m14 = vecmin(abs(@m.xdut.xm14.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xm14.msky130_fd_pr__nfet_01v8[vdsat]) + pen)*1000
-if m14 < mminhi
-  let mminhi = m14
-end
-let m15 = vecmin(abs(@m.xdut.xm15.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xm15.msky130_fd_pr__nfet_01v8[vdsat]) + pen)*1000
-if m15 < mminhi
-  let mminhi = m15
-end
-let m16 = vecmin(abs(@m.xdut.xm16.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xm16.msky130_fd_pr__pfet_01v8[vdsat]) + pen)*1000
-if m16 < mminhi
-  let mminhi = m16
-end
-let m17 = vecmin(abs(@m.xdut.xm17.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xm17.msky130_fd_pr__pfet_01v8[vdsat]) + pen)*1000
-if m17 < mminhi
-  let mminhi = m17
-end
-let m18 = vecmin(abs(@m.xdut.xm18.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xm18.msky130_fd_pr__pfet_01v8[vdsat]) + pen)*1000
-if m18 < mminhi
-  let mminhi = m18
-end
-let m19 = vecmin(abs(@m.xdut.xm19.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xm19.msky130_fd_pr__pfet_01v8[vdsat]) + pen)*1000
-if m19 < mminhi
-  let mminhi = m19
-end
-echo "margin_cm_hi_mv = $&mminhi"
+let margin_judged = abs(v(vd)) le $v125s
+set margin_runs = ( $margin_runs $curplot margin_cm_hi_mv )
 alter VCM dc = 1.40
 
 * ---- 3. bus poles: differential AC at zero input, then with the GNM/GPM buses at their least current
@@ -437,4 +192,5 @@ let lvl = bp[0]/sqrt(2)
 let bus_bw_hz = 0
 meas ac bus_bw_hz when bp=$&lvl fall=1
 .endc
+.include $ROOT/benches/measure/margin.ctl
 .end

@@ -95,11 +95,11 @@ stability, handover) share benches/drivers.inc, which drives every core input th
 combiner's cascoded output stage and loads node A with the out mirror.
 
 The figures are computed by the measures in benches/measure (settling, linearity, ripple, power, track,
-static max error, bandwidth, loop gain, handover, offsets, clipping). Each has known-answer cases in
-tests/cases: a signal with a set answer, a second case with the values in the other order, and a missing or
-short input that must print nothing. The node readings of the static bench, gm_cal's Gm and the figures of the
-block benches (gm_window, combiner, outmirror) are computed inline and have no tests of their own yet; that
-is listed in signoff/pending.
+static max error, bandwidth, loop gain, handover, offsets, clipping, device margins). Each has known-answer
+cases in tests/cases: a signal with a set answer, a second case with the values in the other order where a
+measure picks a worst, and a missing or short input that must print nothing. The node readings of the static
+bench, gm_cal's Gm and the other figures of the block benches (gm_window, combiner, outmirror) are computed
+inline and have no tests of their own yet; that is listed in signoff/pending.
 
 ## Documents
 
