@@ -23,13 +23,26 @@ BC6 c6 0 V = e6 * v(vx) + (1 - e6) * 10
 .param e7 = {sel == 7 ? 1 : 0}
 BC7 c7 0 V = e7 * v(vx) + (1 - e7) * 10
 
+* the drivers' output devices of the winner (input 0) and of one loser (the other six losers sit at the
+* same point as input 1), for their least V_DS - V_dsat
+.save all
+.save @m.xd0.xpo1.msky130_fd_pr__pfet_01v8[vds] @m.xd0.xpo1.msky130_fd_pr__pfet_01v8[vdsat]
+.save @m.xd0.xpo2.msky130_fd_pr__pfet_01v8[vds] @m.xd0.xpo2.msky130_fd_pr__pfet_01v8[vdsat]
+.save @m.xd0.xno1.msky130_fd_pr__nfet_01v8[vds] @m.xd0.xno1.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xd0.xno2.msky130_fd_pr__nfet_01v8[vds] @m.xd0.xno2.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xd1.xpo1.msky130_fd_pr__pfet_01v8[vds] @m.xd1.xpo1.msky130_fd_pr__pfet_01v8[vdsat]
+.save @m.xd1.xpo2.msky130_fd_pr__pfet_01v8[vds] @m.xd1.xpo2.msky130_fd_pr__pfet_01v8[vdsat]
+.save @m.xd1.xno1.msky130_fd_pr__nfet_01v8[vds] @m.xd1.xno1.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xd1.xno2.msky130_fd_pr__nfet_01v8[vds] @m.xd1.xno2.msky130_fd_pr__nfet_01v8[vdsat]
+
 .control
 set num_threads=1
+set margin_devices = ( m.xd0.xpo1.msky130_fd_pr__pfet_01v8 m.xd0.xpo2.msky130_fd_pr__pfet_01v8 m.xd0.xno1.msky130_fd_pr__nfet_01v8 m.xd0.xno2.msky130_fd_pr__nfet_01v8 )
+set margin_devices = ( $margin_devices m.xd1.xpo1.msky130_fd_pr__pfet_01v8 m.xd1.xpo2.msky130_fd_pr__pfet_01v8 m.xd1.xno1.msky130_fd_pr__nfet_01v8 m.xd1.xno2.msky130_fd_pr__nfet_01v8 )
 let ok = 1
 let vwin = 0
 let dvds = 0
 let vcl = 0
-let drvm = 0
 set maxerr_runs = ( )
 let k = 0
 while k < 8
@@ -59,18 +72,9 @@ while k < 8
     let dvds = v(xcore.xc0.d1)[last] - v(xcore.dc)[last]
     let vcl = v(in1)[last]
 
-    * drivers' output devices at the last point (input 0 at +FS): least V_DS - V_dsat of the winner's
-    * driver and of one loser's (the other six losers sit at the same point as input 1)
-    let dm = vector(8)
-    let dm[0] = abs(@m.xd0.xpo1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xd0.xpo1.msky130_fd_pr__pfet_01v8[vdsat])
-    let dm[1] = abs(@m.xd0.xpo2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xd0.xpo2.msky130_fd_pr__pfet_01v8[vdsat])
-    let dm[2] = abs(@m.xd0.xno1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xd0.xno1.msky130_fd_pr__nfet_01v8[vdsat])
-    let dm[3] = abs(@m.xd0.xno2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xd0.xno2.msky130_fd_pr__nfet_01v8[vdsat])
-    let dm[4] = abs(@m.xd1.xpo1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xd1.xpo1.msky130_fd_pr__pfet_01v8[vdsat])
-    let dm[5] = abs(@m.xd1.xpo2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xd1.xpo2.msky130_fd_pr__pfet_01v8[vdsat])
-    let dm[6] = abs(@m.xd1.xno1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xd1.xno1.msky130_fd_pr__nfet_01v8[vdsat])
-    let dm[7] = abs(@m.xd1.xno2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xd1.xno2.msky130_fd_pr__nfet_01v8[vdsat])
-    let drvm = vecmin(dm)
+    * drivers judged at the last point, input 0 at +FS
+    let margin_judged = v(vx) ge 19.99
+    set margin_runs = ( $curplot drv_margin_mv )
   end
   let k = k + 1
 end
@@ -78,12 +82,11 @@ end
 * node readings at input 0 = +FS
 if ok = 1
   let dvds_mv = dvds * 1e3
-  let drvm_mv = drvm * 1e3
   echo "v_win = $&vwin"
   echo "v_clamp = $&vcl"
   echo "dvds_m1_mc_mv = $&dvds_mv"
-  echo "drv_margin_mv = $&drvm_mv"
 end
 .endc
 .include $ROOT/benches/measure/maxerr.ctl
+.include $ROOT/benches/measure/margin.ctl
 .end
