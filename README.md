@@ -18,28 +18,30 @@ Kamsri, Songsataya, Riewruja), section 2.2, from a -+3 V, 0.5 um process to a si
 
 ## Results
 
-First cut, schematic only, from `signoff run signoff/kokphasemax.toml` on this commit: typical (tt, 1.8 V,
-27 C), slow (ss, 1.62 V, -40 C, high resistors and capacitors) and fast (ff, 1.98 V, 85 C, low), with 10
-fixed-seed mismatch samples at tt where a row asks for them. The verdict is SIGNOFF OPEN: the rows that are
+First cut, schematic only: every figure below comes from one run of `signoff run signoff/kokphasemax.toml`
+(the CI run) on the netlists of this commit, at typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high
+resistors and capacitors) and fast (ff, 1.98 V, 85 C, low), with 10 fixed-seed mismatch samples at tt where
+a row asks for them. The verdict is SIGNOFF OPEN: the rows that are
 not met stand in signoff/pending with their figures and reasons. Only SIGNOFF PASS is signed off.
 
-| Row | Limit | tt | ss_cold | ff_hot | State |
-|---|---|---|---|---|---|
-| Static max error | at most 0.4 uA | 0.052 | 0.061 | 0.061 | met |
-| Envelope ripple, 20 uA tone | at most 12% | 9.41 | 7.02 | 9.52 | met |
-| Envelope linearity, 2 to 20 uA | at most 1 dB | 0.41 | 0.29 | 0.19 | met |
-| Linearity under mismatch, 10 samples | at most 1 dB | 0.79 to 3.17 | | | open |
-| Max-path bandwidth | at least 20 MHz | | 41.0 | | met |
-| Settling to 2%, 2 to 20 uA and back | at most 1000 ns | 243 | 263 | 218 | met |
-| Supply power, 20 uA tone | at most 1.5 mW | 1.09 | | | met |
-| Model agreement | at most 0.3 uA | | | | open (no model yet) |
-| Function (tone 0, 5, 20 uA) | 12.04 -+ 1 dB | 12.12 | 11.73 | 12.04 | met |
-| Selector loop phase margin | at least 45 deg | see below | | | open |
-| Start-up from power-down | at most 2000 ns | 564 | 670 | 590 | met |
-| Linearity over 30 dB (stretch) | at most 1 dB | 1.48 | 0.39 | 0.65 | missed |
-| Bandwidth (stretch) | at least 40 MHz | | 41.0 | | met |
+| Row | Limit | tt | ss_cold | ff_hot | State | View |
+|---|---|---|---|---|---|---|
+| Static max error | at most 0.4 uA | 0.052 | 0.061 | 0.061 | met | schematic |
+| Envelope ripple, 20 uA tone | at most 12% | 9.41 | 7.02 | 9.52 | met | schematic |
+| Envelope linearity, 2 to 20 uA | at most 1 dB | 0.41 | 0.29 | 0.19 | met | schematic |
+| Linearity under mismatch, 10 samples | at most 1 dB | 0.79 to 3.17 | | | open | schematic |
+| Max-path bandwidth | at least 20 MHz | | 41.0 | | met | schematic |
+| Settling to 2%, 2 to 20 uA and back | at most 1000 ns | 243 | 263 | 218 | met | schematic |
+| Supply power, 20 uA tone | at most 1.5 mW | 1.09 | | | met | schematic |
+| Model agreement | at most 0.3 uA | | | | open (no model yet) | none (not built) |
+| Function (tone 0, 5, 20 uA) | 12.04 -+ 1 dB | 12.12 | 11.73 | 12.04 | met | schematic |
+| Selector loop phase margin | at least 45 deg | see below | | | open | schematic |
+| Start-up from power-down | at most 2000 ns | 564 | 670 | 590 | met | schematic |
+| Linearity over 30 dB (stretch) | at most 1 dB | 1.48 | 0.39 | 0.65 | missed | schematic |
+| Bandwidth (stretch) | at least 40 MHz | | 41.0 | | met | schematic |
 
-The max loop keeps 53 to 86 deg of phase margin at +2, 10 and 20 uA over the three corners. The minimum loop
+In the same run the stability bench's logs (pm_found_deg) give the max loop 53 to 86 deg of phase margin at
++2, 10 and 20 uA over the three corners. The minimum loop
 has 69 deg at -2 uA at tt but no loop gain at -10 and -20 uA, so the stability row has no value yet
 (docs/review.md, R9). The project's own rows, one for each review finding and one for the 1.25 FS clipping
 check, are in docs/review.md.

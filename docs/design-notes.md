@@ -103,6 +103,31 @@ Cause: PC holds the P copies at 0.25 V of V_SD, and at 1.62 V there is not enoug
 Fix: open, tied to R2: v_win at +FS is 1.37 V at tt, above the 1.25 V budget. Recorded in the winner_node
 and driver_window rows.
 
+## Winner node and the driving copy at ss_cold
+
+Seen: static bench, ss_cold: v_win at +FS is 1.48 V, and the winner's P output copy (the combiner's output
+stage as the static bench copies it) has -195 mV of V_DS - V_dsat, out of saturation; 42.6 mV at tt. The
+static error still reads 0.061 uA because it is judged against the current that reaches the core, but the
+fixed-voltage 1.25 FS run (clip) compresses by 0.68 dB there.
+
+Cause: V_GS(Ma) + V_GS(M2) at 25 uA with M1 and Ma at W=12 (chosen for the max loop's phase margin), and
+the kit's threshold rise at ss and -40 C.
+
+Fix: open; winner_node and driver_window stay pending. Wider or longer-channel Ma and M2 in weak inversion,
+with the input capacitor resized for the loop, are the levers.
+
+## Transconductor margin at the corners
+
+Seen: gm_window, ff_hot: least V_DS - V_dsat 39.3 mV over +-1.25 FS (44.6 mV at ss_cold, 73.1 mV at tt),
+against the 50 mV node-window budget. At tt the least device is a PMOS load (XM4, XM5); at the corners it is
+an NMOS cascode on NC: the bus diodes' cascodes XM9 and XM11 at ff_hot, the GNP copy's cascode XM13 at
+ss_cold.
+
+Cause: NC holds those cascodes' bottom devices at about 0.23 V of V_DS at tt (op_ncrep_vds); how that
+holds against the cascodes' own V_dsat over the corners is not analysed yet.
+
+Fix: open; the gm_window row stays pending.
+
 ## Handover lag above its budget
 
 Seen: handover, tt: 111 ns at 20 uA and 149 ns at 2 uA against a budget of 56 ns (2 deg at 100 kHz); 290 ns
