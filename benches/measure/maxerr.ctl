@@ -1,8 +1,12 @@
 * maxerr.ctl: static max error, worst |i_out - max(i_0..i_7)| in uA over every judged point of every run.
 * Each plot named in $maxerr_runs holds the input currents maxerr_in0..maxerr_in7, the output current
 * maxerr_out (amperes) and maxerr_keep (1 where the point is judged, 0 around a tie). A run that lacks any
-* of them, or judges no point, leaves the figure unprinted.
+* of them, or judges no point, leaves the figure unprinted. The figure is printed as max_err_ua, or under the
+* name in $maxerr_figure where a bench sets one.
 .control
+if $?maxerr_figure = 0
+  set maxerr_figure = max_err_ua
+end
 set maxerr_worst = 0
 set maxerr_count = 0
 set maxerr_total = 0
@@ -33,6 +37,6 @@ end
 let maxerr_all = $maxerr_count - $maxerr_total
 let maxerr_ua = $maxerr_worst * 1e6
 if maxerr_all = 0 and $maxerr_total > 0
-  echo "max_err_ua = $&maxerr_ua"
+  echo "$maxerr_figure = $&maxerr_ua"
 end
 .endc
