@@ -1,8 +1,6 @@
-* drivers.inc: the max core with real input drivers and real bias, its node A on net ina, shared by the core
-* benches (static, bandwidth, stability, handover); each bench loads ina itself. Each core input is driven by a copy of the
-* combiner's output stage: a 17-finger P copy and a 17-finger N copy, both cascoded, gates from
-* low-voltage-cascode bus diodes fed with S + x/2 and S - x/2. A bench sets x of input k, in uA,
-* as the voltage of node ck (1 V = 1 uA); an AC part on ck is an AC input current.
+* drivers.inc: the max core fed by copies of the combiner's output stage, with its bias; node A on net ina
+* A bench sets the differential current x of input k, in uA, as the voltage of node ck (1 V = 1 uA); an AC
+* part on ck is an AC input current. Each bench loads ina itself.
 .include $ROOT/ip/kokphasemax.spice
 
 VDD vdd 0 {vdd}
@@ -10,31 +8,43 @@ IREF vdd nb 10u
 VPD pd 0 0
 XB vdd 0 nb pd pb nc pc vc1 vb1 kpm_bias
 
-.subckt drv vdd vss out pc nc ctl s=15u
+* one input's output stage: bus diodes fed with S + x/2 and S - x/2, a P copy and a cascoded N copy
+.subckt drv vdd vss out pb nb nc ctl s=15u
+
+* P bus diode and its cascode gate PK, as kpm_gm XM16, XM17 and XM22 to XM26
 BP gpp vss I = {s} + 0.5e-6 * v(ctl)
-XPD1 px gpp vdd vdd sky130_fd_pr__pfet_01v8 W=68 L=2 nf=17 ad=9.86 as=10.44 pd=77.86 ps=82.44
-XPD2 gpp pc px vdd sky130_fd_pr__pfet_01v8 W=68 L=0.5 nf=17 ad=9.86 as=10.44 pd=77.86 ps=82.44
+XPD1 pgp gpp vdd vdd sky130_fd_pr__pfet_01v8 W=238 L=8 nf=17 ad=36.54 as=36.54 pd=257.22 ps=257.22
+XPD2 gpp pk pgp vdd sky130_fd_pr__pfet_01v8 W=96 L=0.5 nf=12 ad=16.24 as=16.24 pd=116.06 ps=116.06
+XPK1 x pb vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XPK2 x x xs vss sky130_fd_pr__nfet_01v8 W=40 L=0.5 nf=4 ad=8.7 as=8.7 pd=61.74 ps=61.74
+XPK3 xs xs vss vss sky130_fd_pr__nfet_01v8 W=40 L=0.5 nf=4 ad=8.7 as=8.7 pd=61.74 ps=61.74
+XPK4 pk pk x vdd sky130_fd_pr__pfet_01v8 W=32 L=0.5 nf=4 ad=6.96 as=6.96 pd=49.74 ps=49.74
+XPK5 pk nb vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* N bus diode, as kpm_gm XM10, XM11
 BN vdd gnm I = {s} - 0.5e-6 * v(ctl)
-XND2 gnm nc nx vss sky130_fd_pr__nfet_01v8 W=34 L=0.5 nf=17 ad=4.93 as=5.51 pd=38.93 ps=43.51
-XND1 nx gnm vss vss sky130_fd_pr__nfet_01v8 W=34 L=2 nf=17 ad=4.93 as=5.51 pd=38.93 ps=43.51
-XPO1 py gpp vdd vdd sky130_fd_pr__pfet_01v8 W=68 L=2 nf=17 ad=9.86 as=10.44 pd=77.86 ps=82.44
-XPO2 out pc py vdd sky130_fd_pr__pfet_01v8 W=68 L=0.5 nf=17 ad=9.86 as=10.44 pd=77.86 ps=82.44
-XNO2 out nc ny vss sky130_fd_pr__nfet_01v8 W=34 L=0.5 nf=17 ad=4.93 as=5.51 pd=38.93 ps=43.51
-XNO1 ny gnm vss vss sky130_fd_pr__nfet_01v8 W=34 L=2 nf=17 ad=4.93 as=5.51 pd=38.93 ps=43.51
-* the bus and output wire loads the combiner carries
-CWG gpp vss 20f
-CWN gnm vss 20f
+XND1 ngm gnm vss vss sky130_fd_pr__nfet_01v8 W=76.5 L=12 nf=17 ad=11.745 as=11.745 pd=86.22 ps=86.22
+XND2 gnm nc ngm vss sky130_fd_pr__nfet_01v8 W=76.5 L=0.5 nf=17 ad=11.745 as=11.745 pd=86.22 ps=86.22
+
+* output copies, as kpm_combiner XP0, XN0, XNC0
+XPO out gpp vdd vdd sky130_fd_pr__pfet_01v8 W=238 L=8 nf=17 ad=36.54 as=36.54 pd=257.22 ps=257.22
+XNO1 ny gnm vss vss sky130_fd_pr__nfet_01v8 W=76.5 L=12 nf=17 ad=11.745 as=11.745 pd=86.22 ps=86.22
+XNO2 out nc ny vss sky130_fd_pr__nfet_01v8 W=76.5 L=0.5 nf=17 ad=11.745 as=11.745 pd=86.22 ps=86.22
+
+* bus and output wire loads of the transconductor and combiner
+CWG gpp vss 40f
+CWN gnm vss 40f
 CWO out vss 10f
 .ends drv
 
-XD0 vdd 0 d0 pc nc c0 drv
-XD1 vdd 0 d1 pc nc c1 drv
-XD2 vdd 0 d2 pc nc c2 drv
-XD3 vdd 0 d3 pc nc c3 drv
-XD4 vdd 0 d4 pc nc c4 drv
-XD5 vdd 0 d5 pc nc c5 drv
-XD6 vdd 0 d6 pc nc c6 drv
-XD7 vdd 0 d7 pc nc c7 drv
+XD0 vdd 0 d0 pb nb nc c0 drv
+XD1 vdd 0 d1 pb nb nc c1 drv
+XD2 vdd 0 d2 pb nb nc c2 drv
+XD3 vdd 0 d3 pb nb nc c3 drv
+XD4 vdd 0 d4 pb nb nc c4 drv
+XD5 vdd 0 d5 pb nb nc c5 drv
+XD6 vdd 0 d6 pb nb nc c6 drv
+XD7 vdd 0 d7 pb nb nc c7 drv
 
 * zero-volt ammeters: the core is judged against the currents that really enter it and leave node A
 VA0 d0 in0 0

@@ -26,19 +26,17 @@ BC7 c7 0 V = e7 * v(vx) + (1 - e7) * 10
 * the drivers' output devices of the winner (input 0) and of one loser (the other six losers sit at the
 * same point as input 1), for their least V_DS - V_dsat
 .save all
-.save @m.xd0.xpo1.msky130_fd_pr__pfet_01v8[vds] @m.xd0.xpo1.msky130_fd_pr__pfet_01v8[vdsat]
-.save @m.xd0.xpo2.msky130_fd_pr__pfet_01v8[vds] @m.xd0.xpo2.msky130_fd_pr__pfet_01v8[vdsat]
+.save @m.xd0.xpo.msky130_fd_pr__pfet_01v8[vds] @m.xd0.xpo.msky130_fd_pr__pfet_01v8[vdsat]
 .save @m.xd0.xno1.msky130_fd_pr__nfet_01v8[vds] @m.xd0.xno1.msky130_fd_pr__nfet_01v8[vdsat]
 .save @m.xd0.xno2.msky130_fd_pr__nfet_01v8[vds] @m.xd0.xno2.msky130_fd_pr__nfet_01v8[vdsat]
-.save @m.xd1.xpo1.msky130_fd_pr__pfet_01v8[vds] @m.xd1.xpo1.msky130_fd_pr__pfet_01v8[vdsat]
-.save @m.xd1.xpo2.msky130_fd_pr__pfet_01v8[vds] @m.xd1.xpo2.msky130_fd_pr__pfet_01v8[vdsat]
+.save @m.xd1.xpo.msky130_fd_pr__pfet_01v8[vds] @m.xd1.xpo.msky130_fd_pr__pfet_01v8[vdsat]
 .save @m.xd1.xno1.msky130_fd_pr__nfet_01v8[vds] @m.xd1.xno1.msky130_fd_pr__nfet_01v8[vdsat]
 .save @m.xd1.xno2.msky130_fd_pr__nfet_01v8[vds] @m.xd1.xno2.msky130_fd_pr__nfet_01v8[vdsat]
 
 .control
 set num_threads=1
-set margin_devices = ( m.xd0.xpo1.msky130_fd_pr__pfet_01v8 m.xd0.xpo2.msky130_fd_pr__pfet_01v8 m.xd0.xno1.msky130_fd_pr__nfet_01v8 m.xd0.xno2.msky130_fd_pr__nfet_01v8 )
-set margin_devices = ( $margin_devices m.xd1.xpo1.msky130_fd_pr__pfet_01v8 m.xd1.xpo2.msky130_fd_pr__pfet_01v8 m.xd1.xno1.msky130_fd_pr__nfet_01v8 m.xd1.xno2.msky130_fd_pr__nfet_01v8 )
+set margin_devices = ( m.xd0.xpo.msky130_fd_pr__pfet_01v8 m.xd0.xno1.msky130_fd_pr__nfet_01v8 m.xd0.xno2.msky130_fd_pr__nfet_01v8 )
+set margin_devices = ( $margin_devices m.xd1.xpo.msky130_fd_pr__pfet_01v8 m.xd1.xno1.msky130_fd_pr__nfet_01v8 m.xd1.xno2.msky130_fd_pr__nfet_01v8 )
 let ok = 1
 let vwin = 0
 let dvds = 0

@@ -18,14 +18,27 @@ XNPB PB IREF VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.5
 XPPB PB PB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPBOFF PB PDB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* NC: cascode-unit diode on 0.25 V (5 uA in 49 kohm), so an NB device under an NC cascode sees 0.25 V
+* NC: one NMOS diode of low W/L, so the bus cascodes hold their bottoms near one overdrive
 XPNC NC PB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNNC NC NC NCS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRNC NCS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=48
+XNNC NC NC VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNCOFF NC PD VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* PC: the PMOS mirror image of NC
-XRPC VDD PCS VSS sky130_fd_pr__res_high_po w=0.35 l=48
+* NC wake-up: four PB units until a half-width copy of the NC diode beats 45% of a PB unit
+* NC holds every bus cascode gate, about 5 pF.
+XPNCW NCW PB VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=2 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XPNCS NC NCG NCW VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPNCR NCD PB VDD VDD sky130_fd_pr__pfet_01v8 W=1.8 L=2 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XNNCR NCD NC VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=2.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XPNCD NCD PDB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* NCG = NAND(NCD, PDB)
+XPNG1 NCG NCD VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPNG2 NCG PDB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNNG1 NCG NCD NG1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XNNG2 NG1 PDB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* PC: fold cascode gate, 0.45 V (5 uA in 86 kohm) below VDD plus one V_SG
+* At ss_cold PC rests near VSS, which still leaves the loads their V_SD.
+XRPC VDD PCS VSS sky130_fd_pr__res_high_po w=0.35 l=86
 XPPC PC PC PCS VDD sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNPC PC IREF VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPCOFF PC PDB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -37,12 +50,12 @@ XNVC VC1 VC1 VCS VSS sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=8 ad=2.32 as=2.9 pd=1
 XRVC VCS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=48
 XVCOFF VC1 PD VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* VB1: loser-clamp gate = v_win(0.63 uA) + V_GS of a clamp replica 20 times wider than M3.
-* Ma and M2 replicas at 1.25 uA in twice the core width sit exactly at the 0.63 uA winner's v_win
-XPVB VB1 PB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XN3R VB1 VB1 R2 R2 sky130_fd_pr__nfet_01v8 W=40 L=1 nf=20 ad=5.8 as=6.38 pd=45.8 ps=50.38
-XN2R R2 R2 R1 R1 sky130_fd_pr__nfet_01v8 W=32 L=0.5 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22
-XNAR R1 R1 VSS VSS sky130_fd_pr__nfet_01v8 W=24 L=0.5 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
+* VB1: loser-clamp gate, a replica of the winner stack (Ma, M2) near VR with a clamp replica sixteen M3 wide
+* on top. A loser with a 0.63 uA deficit sits about 0.13 V below VR, and VB1 stays 0.1 V below VDD at ss_cold.
+XPVB VB1 PB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XN3R VB1 VB1 R2 R2 sky130_fd_pr__nfet_01v8 W=64 L=0.5 nf=32 ad=9.28 as=9.57 pd=73.28 ps=75.57
+XN2R R2 R2 R1 R1 sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
+XNAR R1 R1 VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
 XVBOFF VB1 PD VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * wake-up: while PB is still high after PD falls, WK pulls PB down with about 50 uA.
@@ -56,6 +69,20 @@ XPW2 WK PD WK1 VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.
 XNW1 WK WKB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XNW2 WK PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XNWK PB WK VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* VB1 wake-up: about 1 uA from PB until a copy of the replica's bottom diode carries 60% of the replica current
+* VB1 alone would charge its eight clamp gates with the replica's 0.13 uA, which takes microseconds.
+XPVBW VBW PB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPVBS VB1 VBG VBW VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPVBR1 VBR PB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=16 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPVBR2 VBD PB VBR VDD sky130_fd_pr__pfet_01v8 W=0.42 L=16 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XNVBR VBD R1 VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
+XPVBD VBD PDB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* VBG = NAND(VBD, PDB)
+XPVG1 VBG VBD VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPVG2 VBG PDB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNVG1 VBG VBD VG1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XNVG2 VG1 PDB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * estimated wire loads (buses run to every block)
 CWNB IREF VSS 50f

@@ -1,62 +1,139 @@
-* kpm_gm: I/Q transconductor; differential input voltage -> bus currents S +- x/2 on GNP/GNM (N) and GPP/GPM (P).
-* Ports: VDD VSS INP INN NB PB NC PC GNP GNM GPP GPM   (inputs, kpm_bias gates -> gate buses to kpm_combiner)
-* Operating point at tt, 1.8 V, zero input, input CM 1.40 V (bench gm_window): tail T 0.45 V, pair sources
-*   0.64 V, fold nodes D1/D2 1.45 V, GNP/GNM 0.63 V, GPP/GPM 0.70 V; S = 14.5 uA, I_DD 107 uA.
-* Input common mode 1.40 V, from the pair's needs, not VDD/2: tail V_DS (V_dsat 0.18 V + margin + ~0.12 V of
-*   ss_cold V_T rise) + I_T/2 * R_S/2 (0.20 V) + V_GS(pair, with body effect, 0.76 V). Window at tt: 1.30..1.50 V
-*   checked (every device V_DS - V_dsat >= 73 mV over +-1.25 FS); the top is far, the pair stays saturated to ~VDD.
-* Gm = 84 uA/V at tt: x = 20 uA (FS) at 0.24 V differential peak; x = Gm*(V(INP)-V(INN)).
-*   1/Gm = n*R_S/2 + 1/gm(pair): the body effect (n ~1.3) scales R_S/2 (no isolated well).
-* Current budget at tt (I_DD 107 uA of <= 150): two PB loads 2 x 39 uA, which carry the tail (50 uA, 10 units)
-*   and fold 2 x S into GNP/GNM; N->P copies 2 x S into GPP/GPM. The plan's 80 uA assumed a smaller S.
-* Budget rows it serves: linearity (compression 0.17 dB at 1.25 FS), settling (bus poles 12.9 MHz at zero,
-*   2.9 MHz on a bus at its least current, 2.5 uA), power; offset (R6): the offsets bench finds 0.17 to 1.04 uA
-*   at the core inputs over 10 samples, over its budget
-* Kit devices only: nfet_01v8, pfet_01v8, res_high_po; no m= on subcircuits; junction areas given.
-.subckt kpm_gm VDD VSS INP INN NB PB NC PC GNP GNM GPP GPM
+* kpm_gm: I/Q transconductor, differential input voltage to the bus currents S +- x/2
+.subckt kpm_gm VDD VSS INP INN NB PB NC PC PD GNP GNM GPP GPM
 
-* ---- input pair, degenerated; ONE tail at the centre tap of R_S so tail mismatch is common mode (R6)
-* pair: wide (W/L 40/1) so it sits near weak inversion at 25 uA: 1/gm ~2.5 kohm << n*R_S/2, which sets Gm
-* and keeps compression at x = 25 uA (sides 37.5/12.5 uA) at 0.17 dB; W*L = 40 um^2 for V_T offset
-XM1 D1 INP SP VSS sky130_fd_pr__nfet_01v8 W=40 L=1 nf=20 ad=5.8 as=6.38 pd=45.8 ps=50.38
-XM2 D2 INN SN VSS sky130_fd_pr__nfet_01v8 W=40 L=1 nf=20 ad=5.8 as=6.38 pd=45.8 ps=50.38
-* R_S/2 = ~7.8 kohm each half (1.41 um wide for matching, 24 squares + heads): n*R_S/2 + 1/gm = 1/Gm ~12 kohm;
-* the drop I_T/2 * R_S/2 ~0.20 V is the price in input common mode
-XR1 SP T VSS sky130_fd_pr__res_high_po w=1.41 l=33.5
-XR2 SN T VSS sky130_fd_pr__res_high_po w=1.41 l=33.5
-* tail: 10 NB units = 50 uA; I_T/2 = 25 uA > x/2 = 12.5 uA at 1.25 FS with room; uncascoded (R3) so the
-* input CM window keeps one V_DS less; L=2 as the NB unit
-XM3 T NB VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=2 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48
+* input pair, degenerated
+XM1 D1 INP SP VSS sky130_fd_pr__nfet_01v8 W=320 L=8 nf=20 ad=51.04 as=51.04 pd=358.38 ps=358.38
+XM2 D2 INN SN VSS sky130_fd_pr__nfet_01v8 W=320 L=8 nf=20 ad=51.04 as=51.04 pd=358.38 ps=358.38
 
-* ---- PMOS current-source loads (no PMOS diode above the pair, R3): 8 PB units = 40 uA = I_T/2 + S
-XM4 D1 PB VDD VDD sky130_fd_pr__pfet_01v8 W=32 L=2 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
-XM5 D2 PB VDD VDD sky130_fd_pr__pfet_01v8 W=32 L=2 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
-* fold cascodes on PC: 16 PC units for S = 15 uA (1 uA a unit, 1.7 at S + 1.25 FS/2 = 27.5 uA), i.e. below the
-* 5 uA of the PC reference, so V_SG is lower and the loads keep V_SD 0.35 V at zero, >= V_dsat (0.24) + 73 mV
-* at 27.5 uA (3 units gave -29 mV); D1 (INP side) folds S - x/2 into GNM, D2 folds S + x/2 into GNP
-XM6 GNM PC D1 VDD sky130_fd_pr__pfet_01v8 W=64 L=0.5 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
-XM7 GNP PC D2 VDD sky130_fd_pr__pfet_01v8 W=64 L=0.5 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
+* R_S halves, one tail at the centre tap
+* Both halves carry I_T/2, so their mismatch is an offset: they are drawn wide for area.
+XR1 SP T VSS sky130_fd_pr__res_high_po w=4 l=93
+XR2 SN T VSS sky130_fd_pr__res_high_po w=4 l=93
+XM3 T NB TS VSS sky130_fd_pr__nfet_01v8 W=14 L=2 nf=7 ad=2.32 as=2.32 pd=18.32 ps=18.32
+* tail switch, open while the loads wake, so the pair cannot pull the fold nodes down; 5 mV when closed
+XM3S TS AWK VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
 
-* ---- N bus diodes: NMOS low-voltage-cascode diodes, sizes fixed by the bus convention (17 unit fingers)
-XM8 NGP GNP VSS VSS sky130_fd_pr__nfet_01v8 W=34 L=2 nf=17 ad=5.22 as=5.22 pd=41.22 ps=41.22
-XM9 GNP NC NGP VSS sky130_fd_pr__nfet_01v8 W=34 L=0.5 nf=17 ad=5.22 as=5.22 pd=41.22 ps=41.22
-XM10 NGM GNM VSS VSS sky130_fd_pr__nfet_01v8 W=34 L=2 nf=17 ad=5.22 as=5.22 pd=41.22 ps=41.22
-XM11 GNM NC NGM VSS sky130_fd_pr__nfet_01v8 W=34 L=0.5 nf=17 ad=5.22 as=5.22 pd=41.22 ps=41.22
+* load gate, one load finger at one NB unit
+XM20A PLA PL VDD VDD sky130_fd_pr__pfet_01v8 W=46 L=15 nf=2 ad=13.34 as=13.34 pd=93.16 ps=93.16
+XM20B PL PL PLA VDD sky130_fd_pr__pfet_01v8 W=46 L=15 nf=2 ad=13.34 as=13.34 pd=93.16 ps=93.16
+XM21 PL NB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* ---- unity N->P copies: same unit and cascode as the diode, common centroid with it (ABBA with XM8/XM10),
-* so copy error is a V_T/σ term only; GNP copy feeds GPP (S + x/2), GNM copy feeds GPM (S - x/2)
-XM12 NCP GNP VSS VSS sky130_fd_pr__nfet_01v8 W=34 L=2 nf=17 ad=5.22 as=5.22 pd=41.22 ps=41.22
-XM13 GPP NC NCP VSS sky130_fd_pr__nfet_01v8 W=34 L=0.5 nf=17 ad=5.22 as=5.22 pd=41.22 ps=41.22
-XM14 NCM GNM VSS VSS sky130_fd_pr__nfet_01v8 W=34 L=2 nf=17 ad=5.22 as=5.22 pd=41.22 ps=41.22
-XM15 GPM NC NCM VSS sky130_fd_pr__nfet_01v8 W=34 L=0.5 nf=17 ad=5.22 as=5.22 pd=41.22 ps=41.22
+* current-source loads, I_T/2 + S each
+* The loads carry most of the offset, so they are long devices in strong inversion.
+XM4A D1A PL VDD VDD sky130_fd_pr__pfet_01v8 W=299 L=15 nf=13 ad=46.69 as=46.69 pd=326.06 ps=326.06
+XM4B D1 PL D1A VDD sky130_fd_pr__pfet_01v8 W=299 L=15 nf=13 ad=46.69 as=46.69 pd=326.06 ps=326.06
+XM5A D2A PL VDD VDD sky130_fd_pr__pfet_01v8 W=299 L=15 nf=13 ad=46.69 as=46.69 pd=326.06 ps=326.06
+XM5B D2 PL D2A VDD sky130_fd_pr__pfet_01v8 W=299 L=15 nf=13 ad=46.69 as=46.69 pd=326.06 ps=326.06
 
-* ---- P bus diodes: PMOS low-voltage-cascode diodes, sizes fixed by the bus convention (17 unit fingers)
-XM16 PGP GPP VDD VDD sky130_fd_pr__pfet_01v8 W=68 L=2 nf=17 ad=10.44 as=10.44 pd=77.22 ps=77.22
-XM17 GPP PC PGP VDD sky130_fd_pr__pfet_01v8 W=68 L=0.5 nf=17 ad=10.44 as=10.44 pd=77.22 ps=77.22
-XM18 PGM GPM VDD VDD sky130_fd_pr__pfet_01v8 W=68 L=2 nf=17 ad=10.44 as=10.44 pd=77.22 ps=77.22
-XM19 GPM PC PGM VDD sky130_fd_pr__pfet_01v8 W=68 L=0.5 nf=17 ad=10.44 as=10.44 pd=77.22 ps=77.22
+* fold cascodes
+* Wide so that their low V_SG leaves the loads above V_dsat at the peak fold current.
+XM6 GNM PC D1 VDD sky130_fd_pr__pfet_01v8 W=64 L=0.5 nf=16 ad=10.44 as=10.44 pd=77.22 ps=77.22
+XM7 GNP PC D2 VDD sky130_fd_pr__pfet_01v8 W=64 L=0.5 nf=16 ad=10.44 as=10.44 pd=77.22 ps=77.22
 
-* estimated wire load until the block is drawn (0.1 fF/um): buses ~200 um to the combiner, inner nets ~50 um
+* N bus diodes, unit and cascode as the output copies
+XM8 NGP GNP VSS VSS sky130_fd_pr__nfet_01v8 W=76.5 L=12 nf=17 ad=11.745 as=11.745 pd=86.22 ps=86.22
+XM9 GNP NC NGP VSS sky130_fd_pr__nfet_01v8 W=76.5 L=0.5 nf=17 ad=11.745 as=11.745 pd=86.22 ps=86.22
+XM10 NGM GNM VSS VSS sky130_fd_pr__nfet_01v8 W=76.5 L=12 nf=17 ad=11.745 as=11.745 pd=86.22 ps=86.22
+XM11 GNM NC NGM VSS sky130_fd_pr__nfet_01v8 W=76.5 L=0.5 nf=17 ad=11.745 as=11.745 pd=86.22 ps=86.22
+
+* unity N->P copies, common centroid with the N bus diodes
+XM12 NCP GNP VSS VSS sky130_fd_pr__nfet_01v8 W=76.5 L=12 nf=17 ad=11.745 as=11.745 pd=86.22 ps=86.22
+XM13 GPP NC NCP VSS sky130_fd_pr__nfet_01v8 W=76.5 L=0.5 nf=17 ad=11.745 as=11.745 pd=86.22 ps=86.22
+XM14 NCM GNM VSS VSS sky130_fd_pr__nfet_01v8 W=76.5 L=12 nf=17 ad=11.745 as=11.745 pd=86.22 ps=86.22
+XM15 GPM NC NCM VSS sky130_fd_pr__nfet_01v8 W=76.5 L=0.5 nf=17 ad=11.745 as=11.745 pd=86.22 ps=86.22
+
+* P diode cascode gate
+* The cascode source sits near X, two NMOS V_GS above VSS like a winning core input, so the diode bottom
+* has about the V_SD of the uncascoded output copy that it drives. X is fed from VDD through a resistor
+* (10 uA at tt): its current rises with VDD, so X climbs at ff_hot, 1.98 V, where the cascode needs room
+* at the bus trough, and falls at ss_cold, 1.62 V, where the diode bottom needs it.
+XR22 VDD X VSS sky130_fd_pr__res_high_po w=0.35 l=44
+XM23 X X XS VSS sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=2 ad=1.74 as=1.74 pd=13.74 ps=13.74
+XM24 XS XS VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=2 ad=1.74 as=1.74 pd=13.74 ps=13.74
+XM25 PK PK X VDD sky130_fd_pr__pfet_01v8 W=32 L=0.5 nf=4 ad=6.96 as=6.96 pd=49.74 ps=49.74
+XM26 PK NB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* P bus diodes, unit as the output copies
+XM16 PGP GPP VDD VDD sky130_fd_pr__pfet_01v8 W=238 L=8 nf=17 ad=36.54 as=36.54 pd=257.22 ps=257.22
+XM17 GPP PK PGP VDD sky130_fd_pr__pfet_01v8 W=192 L=0.5 nf=24 ad=29 as=29 pd=219.48 ps=219.48
+XM18 PGM GPM VDD VDD sky130_fd_pr__pfet_01v8 W=238 L=8 nf=17 ad=36.54 as=36.54 pd=257.22 ps=257.22
+XM19 GPM PK PGM VDD sky130_fd_pr__pfet_01v8 W=192 L=0.5 nf=24 ad=29 as=29 pd=219.48 ps=219.48
+
+* wake-up of the load gate, fast phase
+* A short PL copy beats a quarter NB unit a little past the level. It has no lag, so the strong pull-down
+* stops there, and the loads' own lag brings PL back above the level.
+XM27 WKB PL VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XM28 WKB NB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XM30 WK1 WKB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM31 WK PD WK1 VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM32 WK WKB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XM33 WK PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XM34 PL WK VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* wake-up of the load gate, slow phase
+* A copy of one load finger lags PL as the loads do. Six NB units finish the last part until the copy
+* carries 90% of its 2.5 uA, and the lag then carries the loads to their level.
+XM35A WKC PL VDD VDD sky130_fd_pr__pfet_01v8 W=23 L=15 nf=1 ad=6.67 as=6.67 pd=46.58 ps=46.58
+XM35B WKD PL WKC VDD sky130_fd_pr__pfet_01v8 W=23 L=15 nf=1 ad=6.67 as=6.67 pd=46.58 ps=46.58
+XM36 WKT NB VSS VSS sky130_fd_pr__nfet_01v8 W=1.8 L=2 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XM37 WKD NB WKT VSS sky130_fd_pr__nfet_01v8 W=1.8 L=2 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XM38 WK3 WKD VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM39 WK2 PD WK3 VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM40 WK2 WKD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XM41 WK2 PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XM42 PL WK2 PLW VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM43 PLW NB VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=2 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
+XM44 AWK WK2 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM45 AWK WK2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* wake-up of the N buses: four PB units each until copies of one unit finger on both buses carry
+* 80% of 2S/17, a sum that the signal does not move
+XM46A NWA PB VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=2 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XM46B GNP NWG NWA VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM47A NWB PB VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=2 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XM47B GNM NWG NWB VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM48A NWD GNP VSS VSS sky130_fd_pr__nfet_01v8 W=4.5 L=12 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XM48B NWD GNM VSS VSS sky130_fd_pr__nfet_01v8 W=4.5 L=12 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XM49 NWD PB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* NWG = NAND(NWD, PDB)
+XM50A NWG NWD VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM50B NWG PDB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM51A NWG NWD NW1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XM51B NW1 PDB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* wake-up of the P buses: ten NB units each until copies of one unit finger on both buses carry
+* 80% of 2S/17
+XM52A PWA NB VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=2 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48
+XM52B GPP PWG PWA VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM53A PWB NB VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=2 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48
+XM53B GPM PWG PWB VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM54A PWD GPP VDD VDD sky130_fd_pr__pfet_01v8 W=14 L=8 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
+XM54B PWD GPM VDD VDD sky130_fd_pr__pfet_01v8 W=14 L=8 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
+XM55 PWD NB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* PWG = NOR(PWD, PD)
+XM56A PW1 PWD VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM56B PWG PD PW1 VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM57A PWG PWD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XM57B PWG PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* power-down
+* Every detector starts from its not-ready state, so each wake-up runs from the release of PD.
+XM58 PDB PD VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM59 PDB PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XM60 PL PDB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM61 WKB PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XM62 WKD PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XM63 NWD PDB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XM64 PWD PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XM65 GNP PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XM66 GNM PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XM67 GPP PDB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XM68 GPM PDB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* Fold nodes parked high: left alone they sink to VSS at ff_hot, and the pair then wakes in deep triode.
+XM69 D1 PDB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XM70 D2 PDB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* wire load until drawn
 CW1 GNP VSS 20f
 CW2 GNM VSS 20f
 CW3 GPP VSS 20f

@@ -1,54 +1,78 @@
-* kpm_maxcore: class-AB bidirectional 8-input current max with its minimum cell (OUTA sinks the max)
-* Ports: VDD VSS IN0..IN7 VB1 VC1 NB OUTA; NB replaces the plan's IB2 port (IB2 is an NB copy here)
-* Operating point at tt, 1.8 V, 10 uA winner: v_win 1.19 V, v_a 0.59 V, losers clamped near 0.75 V, VCM 0.6 V
-* Ported from "Bi-directional Multiple-Input Maximum Circuit in Current-mode" (Karbkaew et al.), section 2.2
-* Kit devices only; "iso" marks an NMOS in an isolated p-well over deep n-well, body tied to its source
+* kpm_maxcore: class-AB bidirectional 8-input current max after Karbkaew et al., section 2.2; OUTA sinks the max
 
-* one max cell per input
-.subckt kpm_maxcell VDD VSS IN VA VB1 VC1 VCM
-* M1: copies v_a onto the input; Ma's width so v_win(25 uA) stays low (weak inversion)
-XM1 D1 VA VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=0.5 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
-* M1 cascode on VC1: winner M1 and Mc see the same V_DS
-XM1C IN VC1 D1 VSS sky130_fd_pr__nfet_01v8 W=12 L=0.5 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
-* M2 follower, iso: no body effect on the winner stack
-XM2 VDD IN VA VA sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
-* M3 loser clamp, iso: narrow so its V_GS at a few uA sits well above the replica's in kpm_bias
-XM3 VDD VB1 IN IN sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* M4 limiter: long and narrow, so its class-AB standing current stays below 1 uA with a positive max
-XM4 IN VCM VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* M5 source-coupled min selector, iso: wide for a small V_GS, so VCM sits high
-XM5 VDD IN VCM VCM sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
-* dominant pole at the input: with it the max loop keeps 53 deg or more of phase margin against the v_a pole
-XCC IN VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-* estimated wire load of the input node
-CW IN VSS 10f
+* one cell per input
+.subckt kpm_maxcell VDD VSS IN VA VB1 VC1 VCM S5
+* M1 and its cascode on VC1, so the winner's M1 and Mc see the same V_DS
+* W=24 keeps v_win(25 uA) low enough for the P driver at ss_cold
+XM1 D1 VA VSS VSS sky130_fd_pr__nfet_01v8 W=24 L=0.5 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9
+XM1C IN VC1 D1 VSS sky130_fd_pr__nfet_01v8 W=24 L=0.5 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9
+
+* M2 follower in the shared isolated well on VA
+XM2 VDD IN VA VA sky130_fd_pr__nfet_01v8 W=64 L=0.5 nf=32 ad=9.28 as=9.57 pd=73.28 ps=75.57
+
+* M3 loser clamp, isolated well with its body on IN
+* Wide, so a loser 10 uA down still sits high enough for its driver's N cascode at ff_hot; wider still
+* brings the losers too close to a min-mode winner
+XM3 VDD VB1 IN IN sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48
+
+* M4 limiter, a copy of the VCM diode
+* Small gate: the nine limiter gates set the VCM pole of the minimum loop. The cascode, gate on VSS, holds
+* every limiter drain one V_SG above VSS, so Md matches the winning M4 whatever node A and IN do.
+XM4 X4 VCM VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=0.6 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XM4C IN VSS X4 VDD sky130_fd_pr__pfet_01v8 W=4 L=0.3 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+
+* M5 selector in the shared isolated well on S5
+XM5 VDD IN S5 S5 sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 .ends kpm_maxcell
 
 .subckt kpm_maxcore VDD VSS IN0 IN1 IN2 IN3 IN4 IN5 IN6 IN7 VB1 VC1 NB OUTA
-XC0 VDD VSS IN0 VA VB1 VC1 VCM kpm_maxcell
-XC1 VDD VSS IN1 VA VB1 VC1 VCM kpm_maxcell
-XC2 VDD VSS IN2 VA VB1 VC1 VCM kpm_maxcell
-XC3 VDD VSS IN3 VA VB1 VC1 VCM kpm_maxcell
-XC4 VDD VSS IN4 VA VB1 VC1 VCM kpm_maxcell
-XC5 VDD VSS IN5 VA VB1 VC1 VCM kpm_maxcell
-XC6 VDD VSS IN6 VA VB1 VC1 VCM kpm_maxcell
-XC7 VDD VSS IN7 VA VB1 VC1 VCM kpm_maxcell
+XC0 VDD VSS IN0 VA VB1 VC1 VCM S5 kpm_maxcell
+XC1 VDD VSS IN1 VA VB1 VC1 VCM S5 kpm_maxcell
+XC2 VDD VSS IN2 VA VB1 VC1 VCM S5 kpm_maxcell
+XC3 VDD VSS IN3 VA VB1 VC1 VCM S5 kpm_maxcell
+XC4 VDD VSS IN4 VA VB1 VC1 VCM S5 kpm_maxcell
+XC5 VDD VSS IN5 VA VB1 VC1 VCM S5 kpm_maxcell
+XC6 VDD VSS IN6 VA VB1 VC1 VCM S5 kpm_maxcell
+XC7 VDD VSS IN7 VA VB1 VC1 VCM S5 kpm_maxcell
 
-* Ma diode, same unit as M1
-XMA VA VA VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=0.5 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
+* Ma diode, two M1 units: the winner's M2 and Ma run at twice the M1 current
+XMA0 VA VA VSS VSS sky130_fd_pr__nfet_01v8 W=24 L=0.5 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9
+XMA1 VA VA VSS VSS sky130_fd_pr__nfet_01v8 W=24 L=0.5 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9
 
-* Mc and its cascode: matched to M1 and its cascode
-XMC DC VA VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=0.5 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
-XMCC OUTA VC1 DC VSS sky130_fd_pr__nfet_01v8 W=12 L=0.5 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
+* Mc and its cascode
+XMC DC VA VSS VSS sky130_fd_pr__nfet_01v8 W=24 L=0.5 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9
+XMCC OUTA VC1 DC VSS sky130_fd_pr__nfet_01v8 W=24 L=0.5 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9
 
-* Md: copy of the M4 limiters into node A
-XMD OUTA VCM VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Md and its cascode, a copy of the limiters into node A
+XMD XD VCM VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=0.6 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XMDC OUTA VSS XD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.3 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 
-* IB2 = 10 uA: sets gm5 for the min loop's pole at VCM
-XIB2 VCM NB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+* limiter bias: the selector steers IB2 between the highest input and VR; the part steered through M5R
+* feeds the VCM diode, so every limiter current is bounded by IB2
+* M5R is twice an M5, so S5 keeps the tail above its V_dsat at 20 uA of min mode at ff_hot.
+XM5R VCM VR S5 S5 sky130_fd_pr__nfet_01v8 W=64 L=0.5 nf=16 ad=9.28 as=10.44 pd=73.28 ps=83.44
+XMP VCM VCM VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.6 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 
-* estimated wire loads
-CWA VA VSS 20f
-CWM VCM VSS 20f
-CWO OUTA VSS 10f
+* IB2 = 40 uA from a low-overdrive diode, so the tail keeps its current with S5 near 0.1 V at ff_hot
+XTP TN RP VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTN TN TN VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
+XIB2 S5 TN VSS VSS sky130_fd_pr__nfet_01v8 W=96 L=1 nf=24 ad=13.92 as=15.08 pd=109.92 ps=120.08
+
+* VR: replica of the winner stack (Ma, M2) at a small fraction of a 0.63 uA winner's density, 0.16 to 0.24 V
+* below that winner's v_win over the corners
+XRB RP NB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRP RP RP VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRS VR RP VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=16 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XR2 VR VR RA RA sky130_fd_pr__nfet_01v8 W=32 L=0.5 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22
+XRA RA RA VSS VSS sky130_fd_pr__nfet_01v8 W=32 L=0.5 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22
+
+* VR decoupling, about 0.5 pF of gate
+* VR is fed with well under 0.1 uA; without this M5R's gate-source capacitance drags it along with S5,
+* which cost the minimum loop about 10 deg of phase margin.
+XCR VSS VR VSS VSS sky130_fd_pr__nfet_01v8 W=6 L=10 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* VB1 decoupling, about 0.13 pF of gate
+* VB1 comes from a replica fed with about 0.1 uA. The clamps are followers off this node, and with it left
+* high-impedance the min-mode losers ring with it near 5 MHz at ss_cold.
+XCB VSS VB1 VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 .ends kpm_maxcore
