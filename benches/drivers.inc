@@ -30,6 +30,8 @@ XND2 gnm nc ngm vss sky130_fd_pr__nfet_01v8 W=76.5 L=0.5 nf=17 ad=11.745 as=11.7
 XPO out gpp vdd vdd sky130_fd_pr__pfet_01v8 W=238 L=8 nf=17 ad=36.54 as=36.54 pd=257.22 ps=257.22
 XNO1 ny gnm vss vss sky130_fd_pr__nfet_01v8 W=76.5 L=12 nf=17 ad=11.745 as=11.745 pd=86.22 ps=86.22
 XNO2 out nc ny vss sky130_fd_pr__nfet_01v8 W=76.5 L=0.5 nf=17 ad=11.745 as=11.745 pd=86.22 ps=86.22
+* The combiner's standing 1 uA source (XPS0) is left out, so each input carries exactly the current a bench
+* names; a standing current only moves that current.
 
 * bus and output wire loads of the transconductor and combiner
 CWG gpp vss 40f

@@ -7,7 +7,7 @@ VPD pd 0 0
 XB vdd 0 nb pd pb nc pc vc1 vb1 kpm_bias
 XGMI vdd 0 vip vin nb pb nc pc pd gnpi gnmi gppi gpmi kpm_gm
 XGMQ vdd 0 vqp vqn nb pb nc pc pd gnpq gnmq gppq gpmq kpm_gm
-XCOMB vdd 0 gnpi gnmi gppi gpmi gnpq gnmq gppq gpmq nc o0 o1 o2 o3 o4 o5 o6 o7 kpm_combiner
+XCOMB vdd 0 gnpi gnmi gppi gpmi gnpq gnmq gppq gpmq nc pb o0 o1 o2 o3 o4 o5 o6 o7 kpm_combiner
 
 * I/Q pins at the common mode through 1 kohm
 VCM scm 0 {cm}
@@ -26,18 +26,22 @@ VO5 o5 0 1.19
 VO6 o6 0 1.19
 VO7 o7 0 1.19
 
+* a copy of the combiner's standing-current source, so each offset is read against the designed 1 uA
+XSTAND ostand pb vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=10 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+VSTAND ostand 0 1.19
+
 .control
 set num_threads=1
 op
 let off_i = vector(8)
-let off_i[0] = i(vo0)
-let off_i[1] = i(vo1)
-let off_i[2] = i(vo2)
-let off_i[3] = i(vo3)
-let off_i[4] = i(vo4)
-let off_i[5] = i(vo5)
-let off_i[6] = i(vo6)
-let off_i[7] = i(vo7)
+let off_i[0] = i(vo0) - i(vstand)
+let off_i[1] = i(vo1) - i(vstand)
+let off_i[2] = i(vo2) - i(vstand)
+let off_i[3] = i(vo3) - i(vstand)
+let off_i[4] = i(vo4) - i(vstand)
+let off_i[5] = i(vo5) - i(vstand)
+let off_i[6] = i(vo6) - i(vstand)
+let off_i[7] = i(vo7) - i(vstand)
 .endc
 .include $ROOT/benches/measure/offsets.ctl
 .end

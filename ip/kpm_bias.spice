@@ -1,8 +1,5 @@
 * kpm_bias: cascoded mirror tree from one bench current; biases for the Gm, combiner, core and out mirror
-* Ports: VDD VSS IREF PD PB NC PC VC1 VB1; IREF takes 10 uA and is itself the NMOS gate bus NB
-* Operating point at tt, 1.8 V (benches/offsets.sp): NB 0.76 V, PB 0.52 V, NC 1.00 V, PC 0.43 V, VC1 0.89 V, VB1 1.56 V;
-* at ss_cold VB1 is 1.60 V, 20 mV below VDD, short of the plan's 0.1 V
-* Unit: NMOS W=2 L=2 and PMOS W=4 L=2 carry 5 uA; PD high parks every gate on its off rail
+* Unit: NMOS W=2 L=2 and PMOS W=4 L=2 carry 5 uA; IREF is itself the NMOS gate bus NB
 .subckt kpm_bias VDD VSS IREF PD PB NC PC VC1 VB1
 
 * power-down inverter
@@ -23,11 +20,11 @@ XPNC NC PB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 
 XNNC NC NC VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNCOFF NC PD VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* NC wake-up: four PB units until a half-width copy of the NC diode beats 45% of a PB unit
+* NC wake-up: four PB units until a half-width copy of the NC diode beats a quarter of a PB unit
 * NC holds every bus cascode gate, about 5 pF.
 XPNCW NCW PB VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=2 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16
 XPNCS NC NCG NCW VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPNCR NCD PB VDD VDD sky130_fd_pr__pfet_01v8 W=1.8 L=2 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XPNCR NCD PB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNNCR NCD NC VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=2.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XPNCD NCD PDB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * NCG = NAND(NCD, PDB)
@@ -70,13 +67,14 @@ XNW1 WK WKB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122
 XNW2 WK PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XNWK PB WK VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* VB1 wake-up: about 1 uA from PB until a copy of the replica's bottom diode carries 60% of the replica current
+* VB1 wake-up: about 1 uA from PB until a double copy of the replica's bottom diode carries 60% of the replica
+* current, so the wake-up also ends at ss_cold, where the replica's PMOS source runs near triode
 * VB1 alone would charge its eight clamp gates with the replica's 0.13 uA, which takes microseconds.
 XPVBW VBW PB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPVBS VB1 VBG VBW VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XPVBR1 VBR PB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=16 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XPVBR2 VBD PB VBR VDD sky130_fd_pr__pfet_01v8 W=0.42 L=16 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XNVBR VBD R1 VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
+XNVBR VBD R1 VSS VSS sky130_fd_pr__nfet_01v8 W=32 L=0.5 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22
 XPVBD VBD PDB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * VBG = NAND(VBD, PDB)
 XPVG1 VBG VBD VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -1,5 +1,5 @@
 * kpm_combiner: phase combiner, the eight core inputs A cos(phi - k 45 deg) from the I and Q gate buses
-.subckt kpm_combiner VDD VSS GNPI GNMI GPPI GPMI GNPQ GNMQ GPPQ GPMQ NC IN0 IN1 IN2 IN3 IN4 IN5 IN6 IN7
+.subckt kpm_combiner VDD VSS GNPI GNMI GPPI GPMI GNPQ GNMQ GPPQ GPMQ NC PB IN0 IN1 IN2 IN3 IN4 IN5 IN6 IN7
 
 * IN0 = +I
 * The P copy has no cascode: a winning input leaves it about 0.28 V at ss_cold, 1.62 V.
@@ -51,6 +51,18 @@ XP7b IN7 GPMQ VDD VDD sky130_fd_pr__pfet_01v8 W=168 L=8 nf=12 ad=28.42 as=28.42 
 XN7a n7 GNMI VSS VSS sky130_fd_pr__nfet_01v8 W=54 L=12 nf=12 ad=9.135 as=9.135 pd=67.06 ps=67.06
 XN7b n7 GNPQ VSS VSS sky130_fd_pr__nfet_01v8 W=54 L=12 nf=12 ad=9.135 as=9.135 pd=67.06 ps=67.06
 XNC7 IN7 NC n7 VSS sky130_fd_pr__nfet_01v8 W=108 L=0.5 nf=24 ad=16.965 as=16.965 pd=124.54 ps=124.54
+
+* standing current, 1 uA into every core input
+* At zero tone the eight inputs tie near zero and the winner node falls toward VR, where the limiter's
+* mismatch adds to the pedestal. One microamp more on every input keeps the winner clear of it.
+XPS0 IN0 PB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPS1 IN1 PB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPS2 IN2 PB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPS3 IN3 PB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPS4 IN4 PB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPS5 IN5 PB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPS6 IN6 PB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPS7 IN7 PB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * wire load until drawn
 CW0 IN0 VSS 10f

@@ -9,7 +9,9 @@ XM2 D2 INN SN VSS sky130_fd_pr__nfet_01v8 W=320 L=8 nf=20 ad=51.04 as=51.04 pd=3
 * Both halves carry I_T/2, so their mismatch is an offset: they are drawn wide for area.
 XR1 SP T VSS sky130_fd_pr__res_high_po w=4 l=93
 XR2 SN T VSS sky130_fd_pr__res_high_po w=4 l=93
-XM3 T NB TS VSS sky130_fd_pr__nfet_01v8 W=14 L=2 nf=7 ad=2.32 as=2.32 pd=18.32 ps=18.32
+* Tail of ten NB units: the pair then swings at most 25 uA of 50 at 1.25 FS, and its compression stays
+* small enough that axis and diagonal inputs see the same gain.
+XM3 T NB TS VSS sky130_fd_pr__nfet_01v8 W=20 L=2 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48
 * tail switch, open while the loads wake, so the pair cannot pull the fold nodes down; 5 mV when closed
 XM3S TS AWK VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
 
@@ -20,10 +22,10 @@ XM21 PL NB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 
 
 * current-source loads, I_T/2 + S each
 * The loads carry most of the offset, so they are long devices in strong inversion.
-XM4A D1A PL VDD VDD sky130_fd_pr__pfet_01v8 W=299 L=15 nf=13 ad=46.69 as=46.69 pd=326.06 ps=326.06
-XM4B D1 PL D1A VDD sky130_fd_pr__pfet_01v8 W=299 L=15 nf=13 ad=46.69 as=46.69 pd=326.06 ps=326.06
-XM5A D2A PL VDD VDD sky130_fd_pr__pfet_01v8 W=299 L=15 nf=13 ad=46.69 as=46.69 pd=326.06 ps=326.06
-XM5B D2 PL D2A VDD sky130_fd_pr__pfet_01v8 W=299 L=15 nf=13 ad=46.69 as=46.69 pd=326.06 ps=326.06
+XM4A D1A PL VDD VDD sky130_fd_pr__pfet_01v8 W=368 L=15 nf=16 ad=53.36 as=60.03 pd=372.64 ps=419.22
+XM4B D1 PL D1A VDD sky130_fd_pr__pfet_01v8 W=368 L=15 nf=16 ad=53.36 as=60.03 pd=372.64 ps=419.22
+XM5A D2A PL VDD VDD sky130_fd_pr__pfet_01v8 W=368 L=15 nf=16 ad=53.36 as=60.03 pd=372.64 ps=419.22
+XM5B D2 PL D2A VDD sky130_fd_pr__pfet_01v8 W=368 L=15 nf=16 ad=53.36 as=60.03 pd=372.64 ps=419.22
 
 * fold cascodes
 * Wide so that their low V_SG leaves the loads above V_dsat at the peak fold current.

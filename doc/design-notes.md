@@ -149,3 +149,200 @@ Cause: the offset budget is 0.05 uA sigma per input; the transconductor tails, N
 combiner's 17-finger outputs are sized for poles and headroom, not yet for matching.
 
 Fix: open; linearity_mismatch and offset_mismatch stay pending.
+
+# Corners, mismatch and the drawn core
+
+Failures met while closing the corners and mismatch and while drawing the max core. Unless another view is
+named, figures in this part come from `signoff sim signoff/kokphasemax.toml BENCH --corner ...`, with the max
+core as its C-only extraction once it was drawn (marked "extracted").
+
+## Offsets spent in the standing currents
+
+Seen: offsets bench, tt, 10 samples: the differential I/Q part d of the eight core-input offsets had a
+sigma of 0.34 uA and the independent part e 0.11 uA; linearity_mismatch read 0.79 to 3.17 dB.
+
+Cause: the transconductor's PMOS loads (W32/L2 at 40 uA) and the N to P copies carried most of d, and the
+combiner's copies ran in weak inversion on W2/L2 fingers, so every finger's threshold mismatch became
+current at full weight.
+
+Fix: class-A currents cut to just above what 1.25 FS needs (S = 14.8 uA, gm_window bench at tt), loads of
+W299/L15 cascoded, bus diodes, N to P copies and combiner copies on L=12 (N) and L=8 (P) unit fingers in
+moderate to strong inversion, degeneration halves of res_high_po w=4 l=93. Offsets bench, 10 samples at
+tt: d sigma 0.031 uA, e sigma 0.008 uA; the worst core-input offset still reads 0.118 to 0.261 uA against
+the offset_mismatch row's 0.11 uA, most of it the common part (0.105 uA without mismatch), which the
+pedestal subtraction removes.
+
+## Start-up with the matched gates
+
+Seen: startup bench, tt, after the matching resize: 4815 ns against 2000 ns.
+
+Cause: the large load and bus gates took their charge from the bias lines' own currents, as R16 foretold.
+
+Fix: each line has its own wake-up current, ended by a replica of that line (a copy of one load finger for
+the load gate, copies of one unit finger on both buses for each bus pair, a half-width NC diode copy for
+the cascode gate, a copy of the clamp replica's bottom diode for VB1), and zero in power-down. The
+transconductor's tail switch stays open while the loads wake, so the pair cannot pull the fold nodes down.
+Startup: 1210 ns at tt (1431 ns at ss_cold, 1153 ns at ff_hot in the first run after the fix).
+
+## The winner's driver at ss_cold
+
+Seen: static bench, ss_cold: the winning driver's P copy out of saturation (-195 mV); clip bench -0.68 dB.
+
+Cause: a cascoded P copy needs about 0.4 V, and the winner node leaves about 0.2 V at +FS at 1.62 V.
+
+Fix: the combiner's P copy is one long device (W238/L8, 17 fingers), fed from a cascoded P bus diode whose
+cascode gate PK sits at a replica of the winner's two V_GS, so the diode's bottom sees about the copy's
+V_SD. driver_window: 175.6 mV at tt, 78.3 mV at ss_cold, 57.3 mV at ff_hot.
+
+## The winner node stays above 1.25 V at ss_cold
+
+Seen: static bench: v_win at +FS 1.286 V at tt, 1.416 V at ss_cold, 1.181 V at ff_hot (W=24 M1 and two M1
+units of Ma).
+
+Cause: two V_GS in moderate inversion at 25 uA and the kit's threshold rise at ss and -40 C (R15).
+
+Fix: the driver was fitted to the node instead (see above), so the winner_node row's 1.25 V no longer
+carries the driver. The row stays open with its best figure; the attempts are listed under its own entry.
+
+## Min mode with a current-bounded limiter
+
+Seen: stability, tt, first cut: the minimum loop was not live below -2 uA; a follower-biased limiter sized
+for min mode (R13) carried 129 uA of supply at tt and 359 uA at ff_hot in max mode.
+
+Cause: R10 and R13: the clamps took the negative current before M4 did, and a follower's V_cm moves with
+the winner node and the corner.
+
+Fix: M5 steers IB2 between the highest input and VR, a replica of the winner stack in weak inversion; the
+steered part feeds the VCM diode, which M4 and Md copy through cascodes with their gates on VSS. Negative
+bench (extracted core, tt): min-mode error 0.155 uA, standing limiter current 0.46 uA in max mode.
+
+## Lowering VR starved the selector's tail
+
+Seen: negative bench, tt, with VR about 70 mV lower (the replica fed with a quarter of its current):
+min-mode error 1.92 uA against 0.4 uA.
+
+Cause: S5 sits one V_GS(M5R) below VR, and the IB2 tail lost its V_DS.
+
+Fix: VR restored. The standing limiter current at zero tone was cut by the mirror ratio instead (below).
+
+## Limiter mismatch at zero tone cost linearity
+
+Seen: linearity, tt, 10 samples: 0.29 to 1.11 dB, 3 samples over 1 dB; the error sat at the small
+amplitudes and followed the zero-tone pedestal, not the input offsets (offsets bench, same samples).
+
+Cause: at zero tone the eight inputs tie at about 0.3 uA, the winner node falls to within 0.2 V of VR, and
+the selector steers about 0.9 uA into every limiter. The W5/L0.3 limiters then differ by 0.1 to 0.2 uA
+(weak inversion, sigma about 13%), which adds to the pedestal and is gone at 2 uA.
+
+Fix: M4, Md and the VCM diode at W10/L0.6 (a quarter of the threshold spread), and the diode twice an M4, so
+each limiter carries half the steered current; IB2 raised from 40 to 60 uA and M5R doubled to W64, so min
+mode still reaches -FS at ff_hot. Linearity, 10 samples at tt, extracted core: 0.585 to 0.994 dB.
+
+## Minimum loop at ff_hot after the limiter grew
+
+Seen: stability, ff_hot, extracted core: 42.6 deg at -2 uA after M4, Md and the diode went to W10/L0.6.
+
+Cause: the nine limiter gates set the VCM pole, which fell to near the loop's crossover.
+
+Fix: the 2:1 diode above also halves the loop gain of the minimum loop and doubles the diode's g_m; 54.6 deg
+worst over both loops and three corners (extracted core).
+
+## Limiter probes on the drawn core
+
+Seen: negative bench on the extracted core: `RHS "abs(@m.xcore.xc0.xm4...[id])" invalid`.
+
+Cause: the extraction renumbers the core's devices, so the bench's device probes find nothing.
+
+Fix: the bench copies VCM onto a sense device, one M4 and its cascode, and reads its current.
+
+## Drawing the max core
+
+Seen and mended while drawing the core with layout/maxcore.py, each in the KLayout and Magic DRC, netgen LVS
+or the script's own checks:
+- Per-instance nets of the eight cells (D1, X4) came out shorted by name; the cells' inner nets now carry
+  the cell's index.
+- Magic's nwell rules (nwell.1, nwell.6) on the deep n-well outlines: every isolated p-well sits inside its
+  own deep n-well ring, tapped, and the rows' n-well taps are placed in the gaps between the p-well holes.
+- Latch-up: Magic wants every diffusion within 15 um of its well's tap, so long runs of fingers are cut into
+  islands of at most 20 um of gate pitch with taps between them, mirrored where the run is a common centroid.
+- A diode's drain strip inside its own gate run is tied to the gate bar on li1 and needs no strap.
+- M1 did not split into rows with nf=12: the unit M1 half, cascode, M1 half chains only with odd halves, so
+  M1, its cascode, Ma and Mc went to nf=8 (W kept).
+- Facing strap pitches of the limiter and cascode rows clashed; the cascode row's gates face the limiters and
+  each X4 runs on its own met3 spine.
+- The planted strap fault first did nothing, because identical facing M1 rows lined up; the inner M1 rows are
+  mirrored, which also completes the common centroid.
+
+## Wake-up detectors that never let go
+
+Seen: handover bench, tt and ss_cold: every driver current jumped by 0.3 to 0.5 uA about every 150 ns, so
+the 2 uA hand-over figure moved by 100 ns with the phase of the jumps. A transient of the chain after
+start-up (10 uA on I) then showed the VB1 wake-up gate resting at 0.87 V at ss_cold, half on.
+
+Cause: the NC detector compared a half-width copy of the NC diode (2.5 uA) with 45% of a PB unit
+(2.25 uA), too close to NC's own level: NC sagged, the detector tripped and the wake-up current kicked NC
+up again, a relaxation. At ss_cold the VB1 replica's PMOS source runs near triode, so the replica never
+reached its 60% threshold and the wake-up path stayed partly on, feeding VB1 for good.
+
+Fix: the NC detector compares with a quarter of a PB unit, and the VB1 detector uses a double copy of the
+replica's bottom diode. Every wake-up gate now sits within 1 mV of its off rail from 3 us after power-down
+ends at tt, ss_cold and ff_hot; the startup bench prints this as wake_left_mv, held by the wake_off row.
+
+## Ripple above 12% from the transconductor's compression
+
+Seen: tone bench, extracted core: ripple 12.27% at tt, 11.91% at ss_cold, 12.76% at ff_hot against 12%. A
+record of OUT at tt showed the envelope's periods alternating: the periods won by a diagonal input peaked
+1.6% higher (1.9% at ff_hot) and dipped deeper than those won by an axis input. The combiner's DC gains
+matched to 0.2% (an operating point with I and Q driven alike).
+
+Cause: the transconductor compressed by 0.43 dB at 1.25 FS (gm_window bench). An axis input peaks when
+one transconductor is at full swing, a diagonal when both are at 0.71 of it, so the diagonals lost less to
+compression. The pair carried 17.5 uA a side against 12.5 uA of signal at 1.25 FS.
+
+Tried: a quarter more class-A current S (loads of 15 fingers), ripple 11.34 / 11.97 / 9.26% at tt / ff_hot
+/ ss_cold with M2 and M5 halved, and 1.5 times the degeneration on top, 11.10 / 11.67 / 9.09%; M2 and M5
+halved alone, 11.88 / 12.36 / 10.84%, which also cost the ss_cold driver window (44.6 mV).
+
+Fix: the tail at 50 uA (ten NB units) and loads of 16 fingers, S unchanged. Compression 0.15 dB at
+1.25 FS, ripple 11.41% at tt and 11.75% at ff_hot, supply power 1.35 mW at tt.
+
+## Hand-over lag: three attempts
+
+Seen: handover bench (schematic core, runs in a copy of the project): 137 ns at 20 uA and 286 ns at 2 uA at
+tt, 164 and 283 ns at ff_hot, against 56 ns.
+
+Cause: the new winner's input node must climb from its clamp level to v_win on its own capacitance
+(about 0.3 pF: the driver's drains, M2's gate, M3, M1's cascode, the limiter's cascode) with a current
+difference that starts at zero, so the lag goes as the square root of C_in times the climb over the
+ramp rate. 56 ns needs C_in times the climb about 6 times lower at 20 uA and about 25 times lower at 2 uA.
+
+Attempts, each on a copy of the core:
+1. M2 and Ma at four M1 units (N = 4, R14): 165 and 223 ns at tt. Twice the M2 current raised v_win by
+   35 mV, so the node had further to climb; the loop was never the limit.
+2. M2 at W32 and M5 at W8 (about 70 fF less on each input) on an M2 well floated up by a trickle current:
+   83 ns at 20 uA at tt (74 to 113 ns over the corners), 106 to 186 ns at 2 uA; the minimum loop fell to
+   49.6 deg at ff_hot, and most of the gain was the clamp margin that the floating well ate (the limiter
+   then carried 7.6 uA at a 0.63 uA winner at ss_cold).
+3. The same smaller node with the VR and VB1 replicas floated alike, so the clamp margin is kept: 112 and
+   139 ns at tt, 89 and 114 ns at ss_cold, 126 and 216 ns at ff_hot; min mode failed at ff_hot (8.2 uA of
+   error), as the replicas' trickle lands on far smaller junctions and VR fell 0.15 V.
+
+The row stays open with the design's figure; the best attempt is the second, 83 ns at 20 uA at tt.
+
+## Winner node: three attempts
+
+Seen: static bench at +FS: v_win 1.286 V at tt, 1.416 V at ss_cold against 1.25 V.
+
+Attempts, each on a copy of the core:
+1. The shared M2 well floated up by a 65 nA trickle, which forward-biases it by 0.45 V at tt and 0.63 V at
+   ss_cold and lowers M2's threshold most where v_win is highest: 1.231 V at ss_cold (met) and 1.106 V at
+   ff_hot, but VR and VB1 then sit 0.15 V nearer a small winner, the limiter goes live in max mode (the max
+   loop at +2 uA loses its phase margin at ss_cold) and its standing current reaches 1.18 uA at ff_hot.
+2. The VR and VB1 replicas floated alike: 1.227 V at ss_cold, but the trickles land on much smaller
+   junctions, VR falls too far, the IB2 tail leaves saturation and min mode fails (8.3 uA at ff_hot).
+3. Ma, M1 and Mc in a floated well too (operating point only): 1.07 to 1.09 V at 25 uA over the corners.
+   Not carried further: a forward-biased isolated p-well is the base of a parasitic vertical NPN, and the
+   kit's models do not give its current.
+
+The row stays open with its best figure, 1.227 V at ss_cold from the second attempt; the design reads
+1.416 V. The driver was fitted to the node instead (driver_window met at every corner).
