@@ -15,9 +15,11 @@ XM2 VDD IN VA VA sky130_fd_pr__nfet_01v8 W=64 L=0.5 nf=32 ad=9.28 as=9.57 pd=73.
 * brings the losers too close to a min-mode winner
 XM3 VDD VB1 IN IN sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48
 
-* M4 limiter, a copy of the VCM diode
-* Small gate: the nine limiter gates set the VCM pole of the minimum loop. The cascode, gate on VSS, holds
-* every limiter drain one V_SG above VSS, so Md matches the winning M4 whatever node A and IN do.
+* M4 limiter, half a VCM diode
+* W10/L0.6 for matching: at zero tone the limiters carry a little current, and their spread adds to the
+* pedestal. The nine limiter gates set the VCM pole of the minimum loop, which the 2:1 diode keeps clear.
+* The cascode, gate on VSS, holds every limiter drain one V_SG above VSS, so Md matches the winning M4
+* whatever node A and IN do.
 XM4 X4 VCM VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=0.6 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 XM4C IN VSS X4 VDD sky130_fd_pr__pfet_01v8 W=4 L=0.3 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 
@@ -49,20 +51,23 @@ XMDC OUTA VSS XD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.3 nf=2 ad=0.58 as=1.16 pd=4
 
 * limiter bias: the selector steers IB2 between the highest input and VR; the part steered through M5R
 * feeds the VCM diode, so every limiter current is bounded by IB2
-* M5R is twice an M5, so S5 keeps the tail above its V_dsat at 20 uA of min mode at ff_hot.
+* M5R is four M5 wide, so S5 keeps the tail above its V_dsat at 20 uA of min mode at ff_hot. The VCM diode
+* is two limiters wide: each limiter carries half the steered current, which halves the minimum loop's gain.
 XM5R VCM VR S5 S5 sky130_fd_pr__nfet_01v8 W=64 L=0.5 nf=16 ad=9.28 as=10.44 pd=73.28 ps=83.44
 XMP VCM VCM VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.6 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 
-* IB2 = 40 uA from a low-overdrive diode, so the tail keeps its current with S5 near 0.1 V at ff_hot
+* IB2 = 60 uA from a low-overdrive diode, so the tail keeps its current with S5 near 0.1 V at ff_hot;
+* min mode at -FS steers 40 uA of it
 XTP TN RP VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XTN TN TN VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
 XIB2 S5 TN VSS VSS sky130_fd_pr__nfet_01v8 W=96 L=1 nf=24 ad=13.92 as=15.08 pd=109.92 ps=120.08
 
-* VR: replica of the winner stack (Ma, M2) at a small fraction of a 0.63 uA winner's density, 0.16 to 0.24 V
-* below that winner's v_win over the corners
+* VR: replica of the winner stack (Ma, M2) at a small fraction of a 0.63 uA winner's density
+* XRS sets the replica current. Less of it softens min mode near a tie at ff_hot (0.44 uA of error 1 uA from
+* the tie at W=0.42); more raises the limiter's standing current in max mode.
 XRB RP NB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRP RP RP VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRS VR RP VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=16 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XRS VR RP VDD VDD sky130_fd_pr__pfet_01v8 W=0.6 L=16 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XR2 VR VR RA RA sky130_fd_pr__nfet_01v8 W=32 L=0.5 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22
 XRA RA RA VSS VSS sky130_fd_pr__nfet_01v8 W=32 L=0.5 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22
 

@@ -346,3 +346,63 @@ Attempts, each on a copy of the core:
 
 The row stays open with its best figure, 1.227 V at ss_cold from the second attempt; the design reads
 1.416 V. The driver was fitted to the node instead (driver_window met at every corner).
+
+## Small-amplitude linearity from the zero-tone tie
+
+Seen: linearity, tt, 10 samples, extracted core, after the transconductor's tail went to 50 uA: 0.62 to
+1.07 dB, one sample over 1 dB, all of it at 2 uA and below, where the error follows a fixed excess of about
+0.1 uA (0.25 uA in the worst sample) in the zero-tone pedestal.
+
+Cause: at zero tone the eight inputs carry only their small common offset (about 0.3 uA at the clamp's
+node level), the winner node falls toward VR, and the selector steers about 0.4 uA into every limiter.
+The limiters' mismatch then adds to the pedestal and is gone at 2 uA. Lowering VR by a quarter of its
+replica current (VR 68 mV lower) left the minimum loop at -20 uA with no loop gain at ff_hot, as S5 and the
+IB2 tail follow VR down.
+
+Fix: the combiner feeds a standing 1 uA (a W4/L10 PMOS on PB) into every core input. It adds the same
+current to every input, so the max and the pedestal both move by it and the linearity is unchanged, but
+the zero-tone tie now sits at about 1.3 uA, clear of the limiter. Linearity, 10 samples at tt: 0.54 to
+0.82 dB; ripple unchanged (11.42% at tt, 11.76% at ff_hot); supply power 1.37 mW at tt. The core benches'
+drivers leave the standing source out, so their input currents stay the named ones, and the offsets bench
+reads each input against a copy of the standing source.
+
+## Offsets: three attempts
+
+Seen: offsets bench, tt, 10 samples: worst core-input offset 0.118 to 0.261 uA against the
+offset_mismatch row's 0.11 uA, 0.105 uA of it without mismatch. A run that removed one group's mismatch
+draw at a time put most of the d part in the N bus diodes (0.037 uA rms), the R_S halves (0.027), the P
+bus diodes (0.026), the N to P copies (0.022) and the loads (0.019), and the e part in the combiner's
+copies (about 0.02 uA each side).
+
+Attempts (transconductor with the 35 uA tail, before the tail went to 50 uA; runs in a copy of the
+project):
+1. The common part: the P bus diode's bottom sat at 0.48 V of V_SD while its uncascoded output copies sit
+   at 0.61 V at a winner's level. PK from one isolated-well diode over a poly divider from VDD puts the
+   diode's bottom at the copies' V_SD (1.175 V at tt, 1.249 V at ff_hot). The offset without mismatch fell
+   from 0.105 to 0.009 uA and the family offset from 0.030 to 0.003 uA; 10 samples 0.085 to 0.162 uA, 7
+   over. A first replica built as a copy of the winner stack starved the diode cascode at ff_hot
+   (-0.7 mV of margin), as it fell while the bus trough lifts GPP.
+2. Every NMOS unit device at twice the area and the R_S halves at four times: 0.073 to 0.136 uA, 4 over,
+   but settling 1447 ns at tt, as the N bus pole at its trough is on the settling path.
+3. Attempt 2's R_S with the PMOS loads at twice the area: 0.089 to 0.157 uA, 4 over, and start-up
+   1886 ns at ss_cold.
+
+Meeting 0.11 uA needs about 0.7 times today's sigma per input, which needs a faster bus drive or more
+settling time rather than sizing. The row stays open with its best figure, 0.136 uA (attempt 2, which
+breaks settling), or 0.162 uA keeping every other row (attempt 1). None is in the product yet: the
+linearity_mismatch row, which these offsets feed, is met, and attempt 1 would redraw every sample.
+
+## Min mode near a tie at ff_hot
+
+Seen: CI run, negative bench, ff_hot, extracted core: min-mode error 0.44 uA against the min_mode_error
+row's 0.4 uA, at the edge of the excluded tie (the swept input 1 uA above the other seven at -FS);
+0.32 uA on the schematic core.
+
+Cause: in min mode the winner settles near VR, and a loser only 1 uA short sits at its clamp's small-
+current level, close enough that its M2 still shares Ma. The 2:1 limiter mirror had lowered the minimum
+loop's gain, and VR sits lowest against the clamps at ff_hot.
+
+Fix: the VR replica's current raised by the width of XRS (W0.42 to W0.6), which lifts VR by about 15 mV
+against the clamps. Negative bench, ff_hot, extracted core: 0.151 uA; the standing limiter current in max
+mode rises to 0.60 uA (limit 1 uA). Stability 52.9 deg worst over both loops and three corners;
+linearity under mismatch 0.54 to 0.80 dB at tt.
