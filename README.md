@@ -19,7 +19,7 @@ Kamsri, Songsataya, Riewruja), section 2.2, from a -+3 V, 0.5 um process to a si
 
 ## Results
 
-Every figure below comes from one CI run (`.ci/run` on a clean clone of commit {COMMIT}, which runs
+Every figure below comes from one CI run (`.ci/run` on a clean clone of commit 1e200e2, which runs
 `signoff run` on both configurations) at typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high resistors
 and capacitors) and fast (ff, 1.98 V, 85 C, low), with 10 fixed-seed mismatch samples at tt where a row asks
 for them. The max core is drawn (layout/maxcore.py) and simulated as its C-only extraction in every bench
@@ -27,7 +27,27 @@ that uses it; the other blocks are schematics with estimated wire loads. signoff
 SIGNOFF OPEN: the rows not met stand in signoff/pending with their figures and reasons. signoff/maxcore.toml
 ends SIGNOFF PASS. Only SIGNOFF PASS is signed off.
 
-{TABLE}
+| Row | Limit | tt | ss_cold | ff_hot | State | View |
+|---|---|---|---|---|---|---|
+| Static max error | at most 0.4 uA | 0.025 | 0.044 | 0.010 | met | extracted core |
+| Envelope ripple, 20 uA tone | at most 12% | 11.42 | 11.09 | 11.75 | met | extracted core |
+| Envelope linearity, 2 to 20 uA | at most 1 dB | 0.51 | 0.44 | 0.58 | met | extracted core |
+| Linearity under mismatch, 10 samples | at most 1 dB | 0.54 to 0.80 | | | met | extracted core |
+| Max-path bandwidth | at least 20 MHz | | 40.6 | | met | extracted core |
+| Settling to 2%, 2 to 20 uA and back | at most 1000 ns | 868 | 853 | 903 | met | extracted core |
+| Supply power, 20 uA tone | at most 1.5 mW | 1.37 | | | met | extracted core |
+| Model agreement | at most 0.3 uA | | | | open (no model yet) | none (not built) |
+| Function (tone 0, 5, 20 uA) | 12.04 -+ 1 dB | 12.21 | 12.13 | 12.25 | met | extracted core |
+| Selector loops' phase margin | at least 45 deg | 52.9 | 55.0 | 53.0 | met | extracted core |
+| Start-up from power-down | at most 2000 ns | 1452 | 1516 | 1364 | met | extracted core |
+| Linearity over 30 dB (stretch) | at most 1 dB | 1.54 | 1.41 | 1.67 | missed | extracted core |
+| Bandwidth (stretch) | at least 40 MHz | | 40.6 | | met | extracted core |
+
+"Extracted core" means the max core is its C-only extraction and the other blocks are schematics. The
+stability figure is the least over six points: the max loop at +2, 10 and 20 uA and the minimum loop with
+every input negative at -2, -10 and -20 uA. In signoff/maxcore.toml the drawn core alone, driven by
+schematic copies of the combiner's output stage into the out mirror, gives 40.6 MHz at ss_cold, with
+Magic and KLayout DRC clean and a netgen LVS match; it is 69.5 x 173.4 um (12,045 um2).
 
 The project's own rows, one or more for each design review finding, are in doc/design_review.rst with
 their figures.

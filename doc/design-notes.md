@@ -1,6 +1,7 @@
 # Design notes
 
-Failures met while building the first cut, with their cause and fix. Figures are from the schematic, run
+Failures met while building the first cut, with their cause and fix. They are kept as they were; where a
+later entry in the second part changed a fix, that entry says so. Figures are from the schematic, run
 with `signoff sim signoff/kokphasemax.toml BENCH --corner tt` unless another corner is named.
 
 ## Max loop phase margin 38 deg with a W=32 core
@@ -14,7 +15,7 @@ node's pole, and the wide devices raised the loop's crossover at 20 uA.
 Fix: M1, Ma, Mc and their cascodes are W=12 L=0.5 (6 fingers), and each input node carries a 5 x 5 um MIM
 capacitor (about 50 fF) that makes it the dominant pole. Phase margin is now 53 to 58 deg at +2, 10 and
 20 uA. The smaller devices raise v_win at +FS (1.28 V at W=32, 1.37 V at W=12), which is the R2 trade
-recorded in docs/review.md.
+recorded in doc/design_review.rst.
 
 ## A ternary in a B-source swallowed the rest of the expression
 
@@ -151,6 +152,10 @@ combiner's 17-finger outputs are sized for poles and headroom, not yet for match
 Fix: open; linearity_mismatch and offset_mismatch stay pending.
 
 # Corners, mismatch and the drawn core
+
+The input nodes no longer carry the first cut's MIM capacitors. With Ma at two M1 units the v_a pole moved
+up, and the max loop keeps 53 deg or more on the nodes' own capacitance (stability bench, extracted core,
+every corner).
 
 Failures met while closing the corners and mismatch and while drawing the max core. Unless another view is
 named, figures in this part come from `signoff sim signoff/kokphasemax.toml BENCH --corner ...`, with the max
