@@ -11,13 +11,13 @@ XB vdd 0 nb pd pb nc pc vc1 vb1 kpm_bias
 * one input's output stage: bus diodes fed with S + x/2 and S - x/2, a P copy and a cascoded N copy
 .subckt drv vdd vss out pb nb nc ctl s=15u
 
-* P bus diode and its cascode gate PK, as kpm_gm XM16, XM17 and XM22 to XM26
+* P bus diode and its cascode gate PK, copies of kpm_gm XM16, XM17 and XR22 to XM26
 BP gpp vss I = {s} + 0.5e-6 * v(ctl)
 XPD1 pgp gpp vdd vdd sky130_fd_pr__pfet_01v8 W=238 L=8 nf=17 ad=36.54 as=36.54 pd=257.22 ps=257.22
-XPD2 gpp pk pgp vdd sky130_fd_pr__pfet_01v8 W=96 L=0.5 nf=12 ad=16.24 as=16.24 pd=116.06 ps=116.06
-XPK1 x pb vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
-XPK2 x x xs vss sky130_fd_pr__nfet_01v8 W=40 L=0.5 nf=4 ad=8.7 as=8.7 pd=61.74 ps=61.74
-XPK3 xs xs vss vss sky130_fd_pr__nfet_01v8 W=40 L=0.5 nf=4 ad=8.7 as=8.7 pd=61.74 ps=61.74
+XPD2 gpp pk pgp vdd sky130_fd_pr__pfet_01v8 W=192 L=0.5 nf=24 ad=29 as=29 pd=219.48 ps=219.48
+XPK1 vdd x vss sky130_fd_pr__res_high_po w=0.35 l=44
+XPK2 x x xs vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=2 ad=1.74 as=1.74 pd=13.74 ps=13.74
+XPK3 xs xs vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=2 ad=1.74 as=1.74 pd=13.74 ps=13.74
 XPK4 pk pk x vdd sky130_fd_pr__pfet_01v8 W=32 L=0.5 nf=4 ad=6.96 as=6.96 pd=49.74 ps=49.74
 XPK5 pk nb vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -58,5 +58,11 @@ VA5 d5 in5 0
 VA6 d6 in6 0
 VA7 d7 in7 0
 VAO ina outa 0
+
+* standing sink for node A, six NB units (30 uA), for the benches of min mode: the out mirror can only
+* source, and in min mode the core returns current into node A
+.subckt asink a nb vss
+XM1 a nb vss vss sky130_fd_pr__nfet_01v8 W=12 L=2 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
+.ends asink
 
 XCORE vdd 0 in0 in1 in2 in3 in4 in5 in6 in7 vb1 vc1 nb outa kpm_maxcore

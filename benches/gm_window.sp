@@ -80,40 +80,23 @@ let i0 = 160
 let xn = i(vmnp) - i(vmnm)
 let xp = i(vmpp) - i(vmpm)
 let x = (xn + xp)/2
+* the window judged below, +-1.25 FS on the small-signal line
 let gm = (x[i0+1] - x[i0-1])/(v(vd)[i0+1] - v(vd)[i0-1])
-let gmu = gm*1e6
-let snu = 1e6*(i(vmnp)[i0] + i(vmnm)[i0])/2
-let idd = 1e6*i(vddg)[i0]
 let v125 = 25u/gm
-let v125m = -v125
 set v125s = "$&v125"
-* meas prints its own line (x_fs_vin, and the intermediate x125p, x125m); a failed one prints no value line
-let x_fs_vin = 0
-let x125p = 0
-let x125m = 0
-meas dc x_fs_vin when x=20u
-meas dc x125p find x at=v125
-meas dc x125m find x at=v125m
-* judged: the sweep within +-1.25 FS
 let margin_judged = abs(v(vd)) le v125
 set margin_runs = ( $curplot margin_mv )
 
-if gm > 0
-  echo "gm_uav = $&gmu"
-  echo "s_ua = $&snu"
-  echo "idd_ua = $&idd"
-end
-if x125p > 0
-  if x125m < 0
-    let cw = 20*log10(25u/x125p)
-    let cneg = 20*log10(25u/(-x125m))
-    if cneg > cw
-      let cw = cneg
-    end
-    echo "compression_db = $&cw"
-  end
-end
-* operating point at zero input (V, uA)
+* figures: Gm at zero input, compression at 1.25 FS, the N copies' standing current and the supply
+let points_x = v(vd)
+let points_gm_uav = x * 1e6
+let points_compression_db = x
+let points_s_ua = 1e6 * (i(vmnp) + i(vmnm)) / 2
+let points_idd_ua = 1e6 * i(vddg)
+set points_plot = $curplot
+set points_jobs = ( slope gm_uav -2.5e-3 2.5e-3 comp compression_db 25e-6 2.5e-3 at s_ua 0 - at idd_ua 0 - )
+
+* operating point at zero input, for doc/ (V; the P copies' mean in uA; the tail's and a load's V_dsat)
 let op_t = v(xdut.t)[i0]
 let op_sp = v(xdut.sp)[i0]
 let op_d1 = v(xdut.d1)[i0]
@@ -123,29 +106,16 @@ let op_nb = v(nb)[i0]
 let op_pb = v(pb)[i0]
 let op_nc = v(nc)[i0]
 let op_pc = v(pc)[i0]
-let op_s_p_ua = 1e6*(i(vmpp)[i0] + i(vmpm)[i0])/2
-let op_tail_vdsat = @m.xdut.xm3.msky130_fd_pr__nfet_01v8[vdsat][i0]
-let op_load_vdsat = abs(@m.xdut.xm4b.msky130_fd_pr__pfet_01v8[vdsat][i0])
 let op_pl = v(xdut.pl)[i0]
 let op_x = v(xdut.x)[i0]
-let op_nbus_vds = v(xdut.ngp)[i0]
-let op_pbus_vsd = v(vdd)[i0] - v(xdut.pgp)[i0]
-echo "op_t = $&op_t"
-echo "op_sp = $&op_sp"
-echo "op_d1 = $&op_d1"
-echo "op_gnp = $&op_gnp"
-echo "op_gpp = $&op_gpp"
-echo "op_nb = $&op_nb"
-echo "op_pb = $&op_pb"
-echo "op_nc = $&op_nc"
-echo "op_pc = $&op_pc"
-echo "op_s_p_ua = $&op_s_p_ua"
-echo "op_tail_vdsat = $&op_tail_vdsat"
-echo "op_load_vdsat = $&op_load_vdsat"
-echo "op_pl = $&op_pl"
-echo "op_x = $&op_x"
-echo "op_nbus_vds = $&op_nbus_vds"
-echo "op_pbus_vsd = $&op_pbus_vsd"
+let op_s_p = 1e6*(i(vmpp)[i0] + i(vmpm)[i0])/2
+let op_tail = @m.xdut.xm3.msky130_fd_pr__nfet_01v8[vdsat][i0]
+let op_load = abs(@m.xdut.xm4b.msky130_fd_pr__pfet_01v8[vdsat][i0])
+let op_nbus = v(xdut.ngp)[i0]
+let op_pbus = v(vdd)[i0] - v(xdut.pgp)[i0]
+echo "op: t $&op_t sp $&op_sp d1 $&op_d1 gnp $&op_gnp gpp $&op_gpp pl $&op_pl x $&op_x"
+echo "op: nb $&op_nb pb $&op_pb nc $&op_nc pc $&op_pc"
+echo "op: p copies $&op_s_p uA, tail vdsat $&op_tail, load vdsat $&op_load, n bus vds $&op_nbus, p bus vsd $&op_pbus"
 
 * ---- 2. CM window: the same sweep with the input CM 0.1 V below and above the nominal 1.40 V
 alter VCM dc = 1.30
@@ -161,16 +131,17 @@ alter VCM dc = 1.40
 * ---- 3. bus poles: differential AC at zero input, then with the GNM/GPM buses at their least current
 * (x = +1.25 FS, S - x/2 = 2.5 uA); the -3 dB of the P-bus copy current includes both bus poles
 ac dec 20 10k 1g
-let bp = mag(i(vmpp))
-let lvl = bp[0]/sqrt(2)
-let bus_bw0_hz = 0
-meas ac bus_bw0_hz when bp=$&lvl fall=1
+let bw_h = i(vmpp)
+set bw_figure = bus_bw0_mhz
+.endc
+.include $ROOT/benches/measure/bandwidth.ctl
+.control
 alter VDIF dc = $v125s
 ac dec 20 10k 1g
-let bp = mag(i(vmpm))
-let lvl = bp[0]/sqrt(2)
-let bus_bw_hz = 0
-meas ac bus_bw_hz when bp=$&lvl fall=1
+let bw_h = i(vmpm)
+set bw_figure = bus_bw_mhz
 .endc
+.include $ROOT/benches/measure/bandwidth.ctl
 .include $ROOT/benches/measure/margin.ctl
+.include $ROOT/benches/measure/points.ctl
 .end

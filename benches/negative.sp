@@ -3,9 +3,8 @@
 XOM vdd 0 ina nb pd out kpm_outmirror
 CL out 0 1p
 
-* standing sink on node A, six NB units (30 uA): the out mirror can only source, and in min mode the core
-* returns current into node A
-XSINK ina nb 0 0 sky130_fd_pr__nfet_01v8 W=12 L=2 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
+* node A's standing sink (drivers.inc)
+XSINK ina nb 0 asink
 .param sel=0 other=-20
 VX vx 0 0
 
@@ -39,16 +38,12 @@ VS4 s4c 0 0.5
 set num_threads=1
 set maxerr_figure = neg_err_ua
 set maxerr_runs = ( )
-let ok = 1
 let k = 0
 while k < 8
   alterparam sel = $&k
   alterparam other = -20
   reset
   dc vx -20 20 0.5
-  if length(v(in0)) < 81
-    let ok = 0
-  end
 
   let maxerr_in0 = i(va0)
   let maxerr_in1 = i(va1)
@@ -64,31 +59,29 @@ while k < 8
 
   * winner node and the highest loser in min mode, input 0 at -10 uA
   if k = 0
-    let neg_vwin = v(in0)[20]
-    let neg_gap = (v(in0)[20] - v(in1)[20]) * 1e3
-    set neg_vwin_v = $&neg_vwin
-    set neg_gap_v = $&neg_gap
+    let points_x = v(vx)
+    let points_neg_vwin = v(in0)
+    let points_neg_gap_mv = (v(in0) - v(in1)) * 1e3
+    set points_plot = $curplot
+    set points_jobs = ( at neg_vwin -10 - at neg_gap_mv -10 - )
   end
   let k = k + 1
 end
 
-* max mode, the swept input at +2 and +20 uA, the others at zero
+* max mode, the swept input at +2 and +20 uA, the others at zero: the limiter sense current
 alterparam sel = 0
 alterparam other = 0
 reset
 dc vx 2 20 18
-if length(v(in0)) = 2
-  let m4_worst = vecmax(abs(i(vs4)))
-  let m4_ua = m4_worst * 1e6
-else
-  let ok = 0
-end
-
-if ok = 1
-  echo "neg_vwin = $neg_vwin_v"
-  echo "neg_gap_mv = $neg_gap_v"
-  echo "m4_standing_ua = $&m4_ua"
-end
+let peak_x = v(vx)
+let m4_ua = i(vs4) * 1e6
+set peak_vectors = ( m4_ua )
+set peak_from = 2
+set peak_to = 20
+set peak_figure = m4_standing_ua
+set peak_plot = $curplot
 .endc
 .include $ROOT/benches/measure/maxerr.ctl
+.include $ROOT/benches/measure/points.ctl
+.include $ROOT/benches/measure/peak.ctl
 .end

@@ -8,9 +8,8 @@
 XOM vdd 0 ina nb pd out kpm_outmirror
 CL out 0 1p
 
-* standing sink on node A, six NB units (30 uA): the out mirror can only source, and in min mode the core
-* returns current into node A
-XSINK ina nb 0 0 sky130_fd_pr__nfet_01v8 W=12 L=2 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
+* node A's standing sink (drivers.inc)
+XSINK ina nb 0 asink
 .param xw=10 xl=0
 VC0 c0 0 {xw}
 VC1 c1 0 {xl}

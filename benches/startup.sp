@@ -20,26 +20,26 @@ set settle_edges = ( 1.005u )
 set settle_level = 6.995u
 set settle_name = wake_ns
 
-* largest distance of a wake-up switch's gate from its off rail from 4 to 8 us; a failed meas keeps the marker
-let wake_left = 0
-let wake_vdd = vecmax(v(vdd))
-foreach node xbias.ncg xbias.vbg xgmi.nwg xgmq.nwg
-  let wake_v = -1
-  meas tran wake_v min v(xdut.$node) from=4u to=8u
-  let wake_d = wake_vdd - wake_v
-  let wake_left = wake_left + (wake_d - wake_left) * (wake_d gt wake_left)
-end
-foreach node xbias.wk xgmi.wk xgmi.wk2 xgmi.pwg xgmq.wk xgmq.wk2 xgmq.pwg
-  let wake_v = 99
-  meas tran wake_v max v(xdut.$node) from=4u to=8u
-  let wake_left = wake_left + (wake_v - wake_left) * (wake_v gt wake_left)
-end
+* each wake-up switch's gate: its distance from its off rail in mV, PMOS gates from VDD, NMOS from VSS,
+* judged from 4 to 8 us
+let peak_x = time
+let wake_ncg = (v(vdd) - v(xdut.xbias.ncg)) * 1e3
+let wake_vbg = (v(vdd) - v(xdut.xbias.vbg)) * 1e3
+let wake_inwg = (v(vdd) - v(xdut.xgmi.nwg)) * 1e3
+let wake_qnwg = (v(vdd) - v(xdut.xgmq.nwg)) * 1e3
+let wake_wk = v(xdut.xbias.wk) * 1e3
+let wake_iwk = v(xdut.xgmi.wk) * 1e3
+let wake_iwk2 = v(xdut.xgmi.wk2) * 1e3
+let wake_ipwg = v(xdut.xgmi.pwg) * 1e3
+let wake_qwk = v(xdut.xgmq.wk) * 1e3
+let wake_qwk2 = v(xdut.xgmq.wk2) * 1e3
+let wake_qpwg = v(xdut.xgmq.pwg) * 1e3
+set peak_vectors = ( wake_ncg wake_vbg wake_inwg wake_qnwg wake_wk wake_iwk wake_iwk2 wake_ipwg wake_qwk wake_qwk2 wake_qpwg )
+set peak_from = 4e-6
+set peak_to = 8e-6
+set peak_figure = wake_left_mv
+set peak_plot = $curplot
 .endc
 .include $ROOT/benches/measure/settle.ctl
-.control
-let wake_mv = wake_left * 1e3
-if wake_left lt 5
-  echo "wake_left_mv = $&wake_mv"
-end
-.endc
+.include $ROOT/benches/measure/peak.ctl
 .end

@@ -37,19 +37,12 @@ BC7 c7 0 V = e7 * v(vx) + (1 - e7) * 10
 set num_threads=1
 set margin_devices = ( m.xd0.xpo.msky130_fd_pr__pfet_01v8 m.xd0.xno1.msky130_fd_pr__nfet_01v8 m.xd0.xno2.msky130_fd_pr__nfet_01v8 )
 set margin_devices = ( $margin_devices m.xd1.xpo.msky130_fd_pr__pfet_01v8 m.xd1.xno1.msky130_fd_pr__nfet_01v8 m.xd1.xno2.msky130_fd_pr__nfet_01v8 )
-let ok = 1
-let vwin = 0
-let dvds = 0
-let vcl = 0
 set maxerr_runs = ( )
 let k = 0
 while k < 8
   alterparam sel = $&k
   reset
   dc vx -20 20 0.5
-  if length(v(in0)) < 81
-    let ok = 0
-  end
 
   * currents into each core input and out of node A; +-1 uA around the tie with the other seven excluded
   let maxerr_in0 = i(va0)
@@ -64,27 +57,21 @@ while k < 8
   let maxerr_keep = abs(v(vx) - 10) ge 1
   set maxerr_runs = ( $maxerr_runs $curplot )
 
-  let last = length(maxerr_out) - 1
   if k = 0
-    let vwin = v(in0)[last]
-    let dvds = v(xcore.xc0.d1)[last] - v(xcore.dc)[last]
-    let vcl = v(in1)[last]
-
-    * drivers judged at the last point, input 0 at +FS
+    * node readings and drivers, input 0 at +FS
+    let points_x = v(vx)
+    let points_v_win = v(in0)
+    let points_v_clamp = v(in1)
+    let points_dvds_m1_mc_mv = (v(xcore.xc0.d1) - v(xcore.dc)) * 1e3
+    set points_plot = $curplot
+    set points_jobs = ( at v_win 20 - at v_clamp 20 - at dvds_m1_mc_mv 20 - )
     let margin_judged = v(vx) ge 19.99
     set margin_runs = ( $curplot drv_margin_mv )
   end
   let k = k + 1
 end
-
-* node readings at input 0 = +FS
-if ok = 1
-  let dvds_mv = dvds * 1e3
-  echo "v_win = $&vwin"
-  echo "v_clamp = $&vcl"
-  echo "dvds_m1_mc_mv = $&dvds_mv"
-end
 .endc
 .include $ROOT/benches/measure/maxerr.ctl
 .include $ROOT/benches/measure/margin.ctl
+.include $ROOT/benches/measure/points.ctl
 .end

@@ -1,12 +1,25 @@
 * bandwidth.ctl: -3 dB bandwidth in MHz of the transfer bw_h (complex or magnitude, from an ac analysis that
-* starts well below the pole): the first frequency where |bw_h| falls through |bw_h| at the first point / sqrt(2).
+* starts well below the pole): the first frequency where |bw_h| falls through |bw_h| at the first point / sqrt(2),
+* linear between samples. It is printed as bw_mhz, or under the name in $bw_figure where a bench sets one.
 .control
+if $?bw_figure = 0
+  set bw_figure = bw_mhz
+end
 let bw_mag = mag(bw_h)
+let bw_f = real(frequency)
 let bw_level = bw_mag[0] / sqrt(2)
+let bw_n = length(bw_mag)
 let bw_f3 = 0
-meas ac bw_f3 when bw_mag = bw_level fall = 1
-if bw_f3 > 0
+let bw_i = 1
+while bw_i lt bw_n and bw_f3 eq 0
+  if bw_mag[bw_i] le bw_level and bw_mag[bw_i - 1] gt bw_level
+    let bw_t = (bw_mag[bw_i - 1] - bw_level) / (bw_mag[bw_i - 1] - bw_mag[bw_i])
+    let bw_f3 = bw_f[bw_i - 1] + bw_t * (bw_f[bw_i] - bw_f[bw_i - 1])
+  end
+  let bw_i = bw_i + 1
+end
+if bw_f3 gt 0
   let bw_mhz = bw_f3 / 1e6
-  echo "bw_mhz = $&bw_mhz"
+  echo "$bw_figure = $&bw_mhz"
 end
 .endc

@@ -411,3 +411,19 @@ Fix: the VR replica's current raised by the width of XRS (W0.42 to W0.6), which 
 against the clamps. Negative bench, ff_hot, extracted core: 0.151 uA; the standing limiter current in max
 mode rises to 0.60 uA (limit 1 uA). Stability 52.9 deg worst over both loops and three corners;
 linearity under mismatch 0.54 to 0.80 dB at tt.
+
+## The core benches' driver copy had drifted from the transconductor
+
+Seen: reading benches/drivers.inc against ip/kpm_gm.spice: the driver copy that feeds the core in the
+static, negative, stability, handover and bandwidth benches (and maxcore's bandwidth) kept an older P bus
+diode cascode (W96 nf12 against kpm_gm's W192 nf24) and an older PK replica (a PMOS from PB into W40
+diodes, where kpm_gm feeds X from VDD through a res_high_po into W10 diodes), while its comment named
+kpm_gm's devices.
+
+Cause: kpm_gm's output stage was resized for matching and for the ss_cold window, and the bench copy was
+not carried along.
+
+Fix: drv's P diode and PK replica are kpm_gm's XM16, XM17 and XR22 to XM26 again, device for device. The
+judged figures read the currents that really enter the core, so the rows moved little; runs with the
+extracted core at tt after the change (`signoff sim ... --corner tt`): stability 53.1 deg worst of six
+points, handover 177 and 320 ns, bandwidth 48.8 MHz, min-mode error 0.081 uA.
