@@ -4,7 +4,7 @@ CONFIG := signoff/kokphasemax.toml
 CHAIN := track tone linearity settling startup
 SIM := build/signoff/kokphasemax.sim
 
-.PHONY: typical test signoff crossings gds plot tools
+.PHONY: typical test signoff crossings gds plot records datasheet tools
 
 # the chain's benches at the typical corner, then one results table; a missed row is a result, but a
 # bench that gave no value (or no table) fails the job
@@ -54,9 +54,32 @@ build/gds/kpm_maxcore.gds: layout/maxcore.py ip/kpm_maxcore.spice
 plot: gds
 	python3 layout/plot.py
 
+# runs of single benches at the three corners, outside CI, for the records and the datasheet's plots; each
+# bench's folder is build/runs/BENCH, remade when the bench, the model or a block changes
+RUNS := build/runs
+RUN_SOURCES := $(wildcard ip/*.spice benches/*.inc benches/*.ctl benches/measure/*.ctl) build/gds/kpm_maxcore.gds
+$(RUNS)/model/spec/table.md: model/bench.py model/fit.py model/kokphasemax.sv model/tb_static.sv $(RUN_SOURCES)
+	signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot --out $(RUNS)/model > $(RUNS).model.log 2>&1
+$(RUNS)/linearity/spec/table.md: benches/linearity.sp $(RUN_SOURCES)
+	signoff sim $(CONFIG) linearity --corner tt,ss_cold,ff_hot --samples 0 --out $(RUNS)/linearity > $(RUNS).linearity.log 2>&1
+$(RUNS)/tone/spec/table.md: benches/tone.sp $(RUN_SOURCES)
+	signoff sim $(CONFIG) tone --corner tt --out $(RUNS)/tone > $(RUNS).tone.log 2>&1
+$(RUNS)/bandwidth/spec/table.md: benches/bandwidth.sp $(RUN_SOURCES)
+	signoff sim $(CONFIG) bandwidth --corner tt,ss_cold,ff_hot --out $(RUNS)/bandwidth > $(RUNS).bandwidth.log 2>&1
+
+# the model's long records at the three corners, outside CI: the model bench fits each corner, the linearity
+# bench gives the transistors' step means at tt, and model/records.py writes doc/records.md (misses too)
+records: tools gds $(RUNS)/model/spec/table.md $(RUNS)/linearity/spec/table.md
+	python3 model/records.py $(RUNS)/model $(RUNS)/linearity/spec/linearity/tt/run.log
+
+# the datasheet's plots (doc/fig_*.png) from the same runs
+datasheet: tools gds $(RUNS)/model/spec/table.md $(RUNS)/linearity/spec/table.md $(RUNS)/tone/spec/table.md $(RUNS)/bandwidth/spec/table.md
+	python3 -m pip install -q matplotlib
+	python3 doc/figures.py $(RUNS)
+
 tools:
 	@mkdir -p build
-	@for tool in ngspice signoff magic netgen python3; do \
+	@for tool in ngspice signoff magic netgen python3 iverilog vvp; do \
 	  command -v $$tool > /dev/null || { echo "missing tool: $$tool"; exit 1; }; \
 	done
 	@test -d "$$PDK_ROOT/sky130A" || { echo "missing kit: \$$PDK_ROOT/sky130A"; exit 1; }

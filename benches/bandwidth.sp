@@ -16,6 +16,12 @@ IZ 0 in0 DC 0 AC 1u
 set num_threads=1
 ac dec 40 100k 2g
 let bw_h = i(vao)
+
+* the response, for the datasheet's plot (doc/figures.py)
+set wr_singlescale
+set wr_vecnames
+let bw_db = db(bw_h / 1u)
+wrdata bw_response.txt bw_db
 .endc
 .include $ROOT/benches/measure/bandwidth.ctl
 .end

@@ -22,6 +22,11 @@ let power_v = v(vdd)
 let power_i = vdd#branch
 set power_from = 15u
 set power_to = 25u
+
+* OUT over the record, for the datasheet's plot (doc/figures.py)
+set wr_singlescale
+set wr_vecnames
+wrdata tone_out.txt v(out)
 .endc
 .include $ROOT/benches/measure/ripple.ctl
 .include $ROOT/benches/measure/power.ctl
