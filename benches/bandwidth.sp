@@ -1,7 +1,11 @@
-* bandwidth: max-path small-signal bandwidth, selected input at 10 uA DC, others at zero (bandwidth)
+* max-path small-signal bandwidth, input 0 at 10 uA DC, others at zero
 .include $ROOT/benches/drivers.inc
+
+* out mirror and its load
 XOM vdd 0 ina nb pd out kpm_outmirror
 CL out 0 1p
+
+* input currents, 1 V = 1 uA
 VC0 c0 0 10
 VC1 c1 0 0
 VC2 c2 0 0
@@ -10,14 +14,17 @@ VC4 c4 0 0
 VC5 c5 0 0
 VC6 c6 0 0
 VC7 c7 0 0
-* AC test current into the selected input; its driver sets the DC and loads the node as in the chain
+
+* AC test current into input 0
+* IZ carries no DC. The input's driver sets the DC and loads the node as in the chain.
 IZ 0 in0 DC 0 AC 1u
+
 .control
 set num_threads=1
 ac dec 40 100k 2g
 let bw_h = i(vao)
 
-* the response, for the datasheet's plot (doc/figures.py)
+* response for doc/figures.py
 set wr_singlescale
 set wr_vecnames
 let bw_db = db(bw_h / 1u)

@@ -1,19 +1,20 @@
-* chain.inc: the whole chain with its I/Q drive, shared by the chain benches (tone, track, linearity,
-* settling, startup). Each bench adds its own VENV (tone amplitude), VDCI (DC on I) and VPD sources.
-* Amplitudes are core-input currents in uA, carried as volts (1 V = 1 uA); the drive divides by gm,
-* which starts at the typical-corner constant and is replaced by this corner's value (gm_cal below).
+* whole chain with its I/Q drive
 .include $ROOT/ip/kokphasemax.spice
 .param cm=1.4 gm=84.45u ftone=100k tseg=1
 
+* supply, reference and the IP with its load
 VDD vdd 0 {vdd}
 IREF vdd nb 10u
 XDUT vdd 0 vip vin vqp vqn nb pd out kokphasemax
 CL out 0 1p
 
-* calibration offset on I, used only by the DC operating points of gm_cal
+* calibration offset on I, for gm_cal only
 VCAL cal 0 0
 
-* differential drive; the tone phase restarts at each segment of length tseg
+* I/Q drive, phase restarting every tseg
+* Each bench adds VENV (tone amplitude), VDCI (DC on I) and VPD. Amplitudes are core-input currents in
+* uA carried as volts (1 V = 1 uA), and the drive divides them by gm. The typical-corner gm above is
+* replaced by this corner's value when a bench includes gm_cal.ctl.
 BVI vi 0 V = ((v(env) * cos(2 * pi * ftone * (time - tseg * floor(time / tseg)))) + v(dci) + v(cal)) * 1e-6 / gm
 BVQ vq 0 V = (v(env) * sin(2 * pi * ftone * (time - tseg * floor(time / tseg)))) * 1e-6 / gm
 

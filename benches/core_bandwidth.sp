@@ -1,5 +1,5 @@
-* core bandwidth: max-path small-signal bandwidth of the core alone, input 0 at 10 uA DC, the others at zero
-* signoff/maxcore.toml lists only kpm_maxcore, so the bias and the out mirror are read here from ip/
+* max-path small-signal bandwidth of the max core, input 0 at 10 uA DC, others at zero
+* The bias and the out mirror are read from ip/ here because signoff/maxcore.toml lists only kpm_maxcore.
 .include $ROOT/ip/kpm_bias.spice
 .include $ROOT/ip/kpm_outmirror.spice
 .include $ROOT/benches/drivers.inc
@@ -18,7 +18,8 @@ VC5 c5 0 0
 VC6 c6 0 0
 VC7 c7 0 0
 
-* AC test current into input 0; its driver sets the DC and loads the node as in the chain
+* AC test current into input 0
+* IZ carries no DC. The input's driver sets the DC and loads the node as in the chain.
 IZ 0 in0 DC 0 AC 1u
 
 .control

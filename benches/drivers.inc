@@ -1,17 +1,16 @@
-* drivers.inc: the max core fed by copies of the combiner's output stage, with its bias; node A on net ina
-* A bench sets the differential current x of input k, in uA, as the voltage of node ck (1 V = 1 uA); an AC
-* part on ck is an AC input current. Each bench loads ina itself.
+* max core fed by copies of the combiner's output stage
 .include $ROOT/ip/kokphasemax.spice
 
+* supply and bias
 VDD vdd 0 {vdd}
 IREF vdd nb 10u
 VPD pd 0 0
 XB vdd 0 nb pd pb nc pc vc1 vb1 kpm_bias
 
-* one input's output stage: bus diodes fed with S + x/2 and S - x/2, a P copy and a cascoded N copy
+* one input's output stage, bus diodes at S + x/2 and S - x/2
 .subckt drv vdd vss out pb nb nc ctl s=15u
 
-* P bus diode and its cascode gate PK, copies of kpm_gm XM16, XM17 and XR22 to XM26
+* P bus diode and PK, as kpm_gm XM16, XM17, XR22 to XM26
 BP gpp vss I = {s} + 0.5e-6 * v(ctl)
 XPD1 pgp gpp vdd vdd sky130_fd_pr__pfet_01v8 W=238 L=8 nf=17 ad=36.54 as=36.54 pd=257.22 ps=257.22
 XPD2 gpp pk pgp vdd sky130_fd_pr__pfet_01v8 W=192 L=0.5 nf=24 ad=29 as=29 pd=219.48 ps=219.48
@@ -30,15 +29,18 @@ XND2 gnm nc ngm vss sky130_fd_pr__nfet_01v8 W=76.5 L=0.5 nf=17 ad=11.745 as=11.7
 XPO out gpp vdd vdd sky130_fd_pr__pfet_01v8 W=238 L=8 nf=17 ad=36.54 as=36.54 pd=257.22 ps=257.22
 XNO1 ny gnm vss vss sky130_fd_pr__nfet_01v8 W=76.5 L=12 nf=17 ad=11.745 as=11.745 pd=86.22 ps=86.22
 XNO2 out nc ny vss sky130_fd_pr__nfet_01v8 W=76.5 L=0.5 nf=17 ad=11.745 as=11.745 pd=86.22 ps=86.22
-* The combiner's standing 1 uA source (XPS0) is left out, so each input carries exactly the current a bench
-* names; a standing current only moves that current.
+* The combiner's standing 1 uA source (XPS0) is left out, so each input carries the current its bench
+* sets. A standing current would only shift it.
 
-* bus and output wire loads of the transconductor and combiner
+* wire loads
 CWG gpp vss 40f
 CWN gnm vss 40f
 CWO out vss 10f
 .ends drv
 
+* one driver an input
+* A bench sets input k's differential current x in uA as the voltage on node ck (1 V = 1 uA), and an AC
+* part on ck is an AC input current. Each bench loads node A (ina) itself.
 XD0 vdd 0 d0 pb nb nc c0 drv
 XD1 vdd 0 d1 pb nb nc c1 drv
 XD2 vdd 0 d2 pb nb nc c2 drv
@@ -48,7 +50,8 @@ XD5 vdd 0 d5 pb nb nc c5 drv
 XD6 vdd 0 d6 pb nb nc c6 drv
 XD7 vdd 0 d7 pb nb nc c7 drv
 
-* zero-volt ammeters: the core is judged against the currents that really enter it and leave node A
+* core ammeters
+* The core is judged against the currents that really enter it and leave node A.
 VA0 d0 in0 0
 VA1 d1 in1 0
 VA2 d2 in2 0
@@ -59,10 +62,12 @@ VA6 d6 in6 0
 VA7 d7 in7 0
 VAO ina outa 0
 
-* standing sink for node A, six NB units (30 uA), for the benches of min mode: the out mirror can only
-* source, and in min mode the core returns current into node A
+* node A standing sink, six NB units (30 uA)
+* Min-mode benches need it because the out mirror can only source, and in min mode the core returns
+* current into node A.
 .subckt asink a nb vss
 XM1 a nb vss vss sky130_fd_pr__nfet_01v8 W=12 L=2 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
 .ends asink
 
+* max core
 XCORE vdd 0 in0 in1 in2 in3 in4 in5 in6 in7 vb1 vc1 nb outa kpm_maxcore

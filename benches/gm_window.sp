@@ -1,15 +1,15 @@
-* gm_window: kpm_gm DC window and compression to +-1.25 FS
+* kpm_gm DC window, compression to +-1.25 FS and bus poles
 .include $ROOT/ip/kpm_gm.spice
 .include $ROOT/ip/kpm_bias.spice
 .param vcm=1.40
 VDD vdd 0 {vdd}
 
-* bias from the bias block itself
+* bias block
 IREF vdd nb 10u
 VPD pd 0 0
 XB vdd 0 nb pd pb nc pc vc1 vb1 kpm_bias
 
-* input: CM +- half the differential (VDIF is swept), each through 1 kohm
+* differential input through 1 kohm
 VCM cm 0 {vcm}
 VDIF vd 0 dc 0 ac 1
 EIP sip cm vd 0 0.5
@@ -17,12 +17,13 @@ EIN sin cm vd 0 -0.5
 RIP sip inp 1k
 RIN sin inn 1k
 
-* the block; VDDG measures its own supply current
+* block and its supply ammeter
 VDDG vdd vddg 0
 XDUT vddg 0 inp inn nb pb nc pc pd gnp gnm gpp gpm kpm_gm
 
-* next stage: per bus the 41 unit fingers the combiner hangs on it (17 measured + 24)
-* N copies drain into 0.9 V, P copies into 1.19 V (a winning core input at 10 uA)
+* combiner load, 41 fingers a bus
+* Only 17 fingers of each bus are measured. N copies drain into 0.9 V and P copies into 1.19 V, which is
+* a winning core input at 10 uA.
 VHN hn 0 0.9
 VHP hp 0 1.19
 VMNP hn dnp 0
@@ -43,13 +44,15 @@ XLPM1 dpm gpm vdd vdd sky130_fd_pr__pfet_01v8 W=238 L=8 nf=17 ad=36.54 as=36.54 
 XLPM2 hp gpm vdd vdd sky130_fd_pr__pfet_01v8 W=336 L=8 nf=24 ad=52.78 as=52.78 pd=371.54 ps=371.54
 
 .control
-* every signal device of the block, for the least V_DS - V_dsat
-* Each load is two devices in series: the upper one runs in triode by design, so the lower one is judged.
+* signal devices for the margin
+* Only the lower device of each load is listed, because the upper one runs in triode by design.
 set margin_devices = ( m.xdut.xm1.msky130_fd_pr__nfet_01v8 m.xdut.xm2.msky130_fd_pr__nfet_01v8 m.xdut.xm3.msky130_fd_pr__nfet_01v8 m.xdut.xm4b.msky130_fd_pr__pfet_01v8 m.xdut.xm5b.msky130_fd_pr__pfet_01v8 m.xdut.xm6.msky130_fd_pr__pfet_01v8 )
 set margin_devices = ( $margin_devices m.xdut.xm7.msky130_fd_pr__pfet_01v8 m.xdut.xm8.msky130_fd_pr__nfet_01v8 m.xdut.xm9.msky130_fd_pr__nfet_01v8 m.xdut.xm10.msky130_fd_pr__nfet_01v8 m.xdut.xm11.msky130_fd_pr__nfet_01v8 m.xdut.xm12.msky130_fd_pr__nfet_01v8 )
 set margin_devices = ( $margin_devices m.xdut.xm13.msky130_fd_pr__nfet_01v8 m.xdut.xm14.msky130_fd_pr__nfet_01v8 m.xdut.xm15.msky130_fd_pr__nfet_01v8 m.xdut.xm16.msky130_fd_pr__pfet_01v8 m.xdut.xm17.msky130_fd_pr__pfet_01v8 m.xdut.xm18.msky130_fd_pr__pfet_01v8 )
 set margin_devices = ( $margin_devices m.xdut.xm19.msky130_fd_pr__pfet_01v8 )
 set num_threads=1
+
+* saved vectors
 save v(vd) v(nb) v(pb) v(nc) v(pc) v(vdd)
 save v(gnp) v(gnm) v(gpp) v(gpm) v(xdut.t) v(xdut.sp) v(xdut.d1) v(xdut.d2) v(xdut.pl) v(xdut.x) v(xdut.pk) v(xdut.pgp) v(xdut.ngp)
 save i(vddg) i(vmnp) i(vmnm) i(vmpp) i(vmpm)
@@ -73,21 +76,23 @@ save @m.xdut.xm17.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xm17.msky130_fd_pr__pfet
 save @m.xdut.xm18.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xm18.msky130_fd_pr__pfet_01v8[vdsat]
 save @m.xdut.xm19.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xm19.msky130_fd_pr__pfet_01v8[vdsat]
 
-* ---- 1. DC sweep of the differential input past +-1.25 FS at the nominal CM; 2.5 mV steps, index 160 is zero
+* DC sweep at the nominal CM, zero at index 160
 dc VDIF -0.4 0.4 2.5m
 let i0 = 160
-* x as the combiner sees it: mean of the N-side and P-side differences of the measured 17-finger copies
+
+* x as the combiner sees it
 let xn = i(vmnp) - i(vmnm)
 let xp = i(vmpp) - i(vmpm)
 let x = (xn + xp)/2
-* the window judged below, +-1.25 FS on the small-signal line
+
+* margin window of +-1.25 FS
 let gm = (x[i0+1] - x[i0-1])/(v(vd)[i0+1] - v(vd)[i0-1])
 let v125 = 25u/gm
 set v125s = "$&v125"
 let margin_judged = abs(v(vd)) le v125
 set margin_runs = ( $curplot margin_mv )
 
-* figures: Gm at zero input, compression at 1.25 FS, the N copies' standing current and the supply
+* Gm, compression, standing current and supply
 let points_x = v(vd)
 let points_gm_uav = x * 1e6
 let points_compression_db = x
@@ -96,7 +101,7 @@ let points_idd_ua = 1e6 * i(vddg)
 set points_plot = $curplot
 set points_jobs = ( slope gm_uav -2.5e-3 2.5e-3 comp compression_db 25e-6 2.5e-3 at s_ua 0 - at idd_ua 0 - )
 
-* operating point at zero input, for doc/ (V; the P copies' mean in uA; the tail's and a load's V_dsat)
+* operating point at zero input
 let op_t = v(xdut.t)[i0]
 let op_sp = v(xdut.sp)[i0]
 let op_d1 = v(xdut.d1)[i0]
@@ -117,7 +122,7 @@ echo "op: t $&op_t sp $&op_sp d1 $&op_d1 gnp $&op_gnp gpp $&op_gpp pl $&op_pl x 
 echo "op: nb $&op_nb pb $&op_pb nc $&op_nc pc $&op_pc"
 echo "op: p copies $&op_s_p uA, tail vdsat $&op_tail, load vdsat $&op_load, n bus vds $&op_nbus, p bus vsd $&op_pbus"
 
-* ---- 2. CM window: the same sweep with the input CM 0.1 V below and above the nominal 1.40 V
+* CM window at 1.30 V and 1.50 V
 alter VCM dc = 1.30
 dc VDIF -0.4 0.4 2.5m
 let margin_judged = abs(v(vd)) le $v125s
@@ -128,14 +133,17 @@ let margin_judged = abs(v(vd)) le $v125s
 set margin_runs = ( $margin_runs $curplot margin_cm_hi_mv )
 alter VCM dc = 1.40
 
-* ---- 3. bus poles: differential AC at zero input, then with the GNM/GPM buses at their least current
-* (x = +1.25 FS, S - x/2 = 2.5 uA); the -3 dB of the P-bus copy current includes both bus poles
+* bus poles at zero input
+* The P-bus copy current is read because its -3 dB includes both bus poles.
 ac dec 20 10k 1g
 let bw_h = i(vmpp)
 set bw_figure = bus_bw0_mhz
 .endc
 .include $ROOT/benches/measure/bandwidth.ctl
 .control
+
+* bus poles at +1.25 FS
+* Here the GNM and GPM buses carry their least current (S - x/2 = 2.5 uA).
 alter VDIF dc = $v125s
 ac dec 20 10k 1g
 let bw_h = i(vmpm)

@@ -1,12 +1,14 @@
-* handover: two core inputs ramp through each other as at the top of a 100 kHz tone, 20 and 2 uA, the
-* other six at the tone's values there; prints the output's lag behind the ideal max (R1)
+* output lag behind the ideal max as two inputs cross at the top of a 100 kHz tone
 .include $ROOT/benches/drivers.inc
+
+* out mirror and its load
 XOM vdd 0 ina nb pd out kpm_outmirror
 CL out 0 1p
 
-* tone of amplitude a at phase 22.5 deg: inputs 0 and 1 cross at a cos(22.5 deg), each moving at
-* a w sin(22.5 deg) (4.81 uA/us at 20 uA); hold 0.2 us, ramp 1.2 us, cross at 0.8 us; ts = 100 runs
-* the same ramp 100 times slower, for the static part of the tie error
+* tone of amplitude a at 22.5 deg
+* hold 0.2 us, ramp 1.2 us, cross at 0.8 us
+* Inputs 0 and 1 cross at a cos(22.5 deg), each moving at a w sin(22.5 deg) (4.81 uA/us at 20 uA).
+* With ts = 100 the same ramp runs 100 times slower, which leaves the static part of the tie error.
 .param a=20 ts=1
 .param lv={a * 0.92388} dv={a * 2 * 3.14159265 * 1e5 * 0.38268 * 0.6e-6} ov={a * 0.38268}
 VC0 c0 0 PWL(0 {lv + dv} {0.2u * ts} {lv + dv} {1.4u * ts} {lv - dv})
@@ -22,8 +24,10 @@ VC7 c7 0 {ov}
 .control
 set num_threads=1
 set handover_runs = ( )
+
+* amplitudes of 20 and 2 uA
 foreach av 20 2
-  * at tone speed, then 100 times slower for the static part of the tie
+  * tone speed, then 100 times slower
   foreach tsv 1 100
     alterparam a = $av
     alterparam ts = $tsv
@@ -31,6 +35,8 @@ foreach av 20 2
     let tstep = 1n * $tsv
     let tstop = 1.6u * $tsv
     tran $&tstep $&tstop
+
+    * currents, windows, slope and level
     let ho_a = i(va0)
     let ho_b = i(va1)
     let ho_out = i(vao)

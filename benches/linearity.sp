@@ -1,6 +1,7 @@
-* linearity: envelope linearity over 2..20 uA and 0.63..20 uA, pedestal subtracted, gain normalised at 10 uA
-* (linearity, linearity_mismatch, linearity_30db, linearity_window)
+* envelope linearity over 2..20 uA and 0.63..20 uA, gain normalised at 10 uA
 .include $ROOT/benches/chain.inc
+
+* tone steps, no DC on I
 .param tseg=17.5u
 VPD pd 0 0
 VDCI dci 0 0
@@ -8,11 +9,15 @@ VDCI dci 0 0
 VENV env 0 PWL(0 0 17.5u 0 17.51u 0.63 35u 0.63 35.01u 1.1 52.5u 1.1 52.51u 2 70u 2 70.01u 3.6
 + 87.5u 3.6 87.51u 6.3 105u 6.3 105.01u 10 122.5u 10 122.51u 20)
 .save v(out)
+
+* drive scaled to this corner's Gm
 .include $ROOT/benches/gm_cal.ctl
+
 .control
 tran 2n 140u 0 5n
 
-* each step settles for 2.5 us before its windows
+* step amplitudes and window starts
+* Each step settles for 2.5 us before its windows.
 let lin_sig = v(out)
 let lin_amp = vector(8)
 let lin_amp[1] = 0.63

@@ -1,14 +1,18 @@
-* negative: min and max mode of the core, each input swept -FS..+FS with the other seven at -FS
+* min-mode static error of the core and its standing limiter current in max mode
 .include $ROOT/benches/drivers.inc
+
+* out mirror and its load
 XOM vdd 0 ina nb pd out kpm_outmirror
 CL out 0 1p
 
-* node A's standing sink (drivers.inc)
+* node A standing sink
 XSINK ina nb 0 asink
+
+* sweep source
 .param sel=0 other=-20
 VX vx 0 0
 
-* the swept input follows vx; the other seven sit at the level other
+* swept input, the others at the level other
 .param e0 = {sel == 0 ? 1 : 0}
 BC0 c0 0 V = e0 * v(vx) + (1 - e0) * other
 .param e1 = {sel == 1 ? 1 : 0}
@@ -26,8 +30,10 @@ BC6 c6 0 V = e6 * v(vx) + (1 - e6) * other
 .param e7 = {sel == 7 ? 1 : 0}
 BC7 c7 0 V = e7 * v(vx) + (1 - e7) * other
 
-* limiter sense: one M4 and its cascode on a copy of the core's VCM, drain held where the core's limiters
-* sit; its current is the standing limiter current (the drawn core's own devices have no names to probe)
+* limiter sense
+* A copy of one M4 and its cascode reads the standing limiter current, because the drawn core's own
+* devices have no names to probe. Its gate follows the core's VCM and its drain is held where the
+* limiters sit.
 BSG sg 0 V = v(xcore.vcm)
 XS4 s4 sg vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.6 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 XS4C s4c 0 s4 vdd sky130_fd_pr__pfet_01v8 W=4 L=0.3 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
@@ -45,6 +51,7 @@ while k < 8
   reset
   dc vx -20 20 0.5
 
+  * core currents, the tie at -FS excluded
   let maxerr_in0 = i(va0)
   let maxerr_in1 = i(va1)
   let maxerr_in2 = i(va2)
@@ -68,7 +75,7 @@ while k < 8
   let k = k + 1
 end
 
-* max mode, the swept input at +2 and +20 uA, the others at zero: the limiter sense current
+* limiter current in max mode, input 0 at 2 and 20 uA, the others at zero
 alterparam sel = 0
 alterparam other = 0
 reset

@@ -1,6 +1,8 @@
-* offsets: each core input's current at zero tone, into a node held at v_win(10 uA) = 1.19 V (R5, R6)
+* offset of each core input at zero tone, outputs held at v_win(10 uA) = 1.19 V
 .include $ROOT/ip/kokphasemax.spice
 .param cm=1.4
+
+* supply, bias and the blocks up to the combiner
 VDD vdd 0 {vdd}
 IREF vdd nb 10u
 VPD pd 0 0
@@ -16,7 +18,7 @@ RIN scm vin 1k
 RQP scm vqp 1k
 RQN scm vqn 1k
 
-* each output into a held node; the source's current is the input's offset (positive into the core)
+* held outputs, offset positive into the core
 VO0 o0 0 1.19
 VO1 o1 0 1.19
 VO2 o2 0 1.19
@@ -26,13 +28,17 @@ VO5 o5 0 1.19
 VO6 o6 0 1.19
 VO7 o7 0 1.19
 
-* a copy of the combiner's standing-current source, so each offset is read against the designed 1 uA
+* standing-current copy
+* Each output is read against this copy of the combiner's standing source to keep the designed 1 uA
+* out of the offset.
 XSTAND ostand pb vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=10 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 VSTAND ostand 0 1.19
 
 .control
 set num_threads=1
 op
+
+* offsets without the standing current
 let off_i = vector(8)
 let off_i[0] = i(vo0) - i(vstand)
 let off_i[1] = i(vo1) - i(vstand)

@@ -1,15 +1,15 @@
-* stability: phase margin of the max loop (+2, 10, 20 uA) and of the minimum loop (-2, -10, -20 uA) (stability)
-* A small AC current is injected into the winning input. Node A copies the winner's M1 (max loop) or the
-* M4 limiters (minimum loop), so the closed-loop transfer is H = A/(1 + A) and the loop gain is H/(1 - H).
+* phase margin of the max loop (+2, 10, 20 uA) and of the minimum loop (-2, -10, -20 uA)
 .include $ROOT/benches/drivers.inc
 
-* node A into its out mirror; the mirror's input pole is outside both loops and its cascoded Mc barely
-* sees node A's swing
+* out mirror and its load
+* The mirror's input pole is outside both loops, and the cascoded Mc barely sees node A's swing.
 XOM vdd 0 ina nb pd out kpm_outmirror
 CL out 0 1p
 
-* node A's standing sink (drivers.inc)
+* node A standing sink
 XSINK ina nb 0 asink
+
+* winner on input 0, losers on the rest
 .param xw=10 xl=0
 VC0 c0 0 {xw}
 VC1 c1 0 {xl}
@@ -19,12 +19,17 @@ VC4 c4 0 {xl}
 VC5 c5 0 {xl}
 VC6 c6 0 {xl}
 VC7 c7 0 {xl}
+
+* AC current into the winning input
+* Node A copies the winner's M1 (max loop) or the M4 limiters (minimum loop), so i(vao) over the
+* injected current is the closed-loop H = T/(1 + T), and the loop gain is T = H/(1 - H).
 IZ 0 in0 DC 0 AC 1u
+
 .control
 set num_threads=1
 set loop_runs = ( )
 
-* winner, losers: positive max with losers at zero, negative max with losers 5 uA further down
+* losers at zero, or 5 uA below a negative winner
 foreach wv 2 10 20 -2 -10 -20
   let xlv = ($wv lt 0) * ($wv - 5)
   alterparam xw = $wv

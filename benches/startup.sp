@@ -1,27 +1,35 @@
-* startup: from power-down release to the output within 2% of final, 10 uA DC on I (startup)
+* wake-up time from power-down release to OUT within 2% of final, 10 uA DC on I
 .include $ROOT/benches/chain.inc
-* the operating points of gm_cal take the DC value (powered up); the transient starts in power-down
-* and PD falls at 1 us with a 10 ns edge
+
+* PD release at 1 us, 10 ns edge
+* PD is low at DC, so the operating points of gm_cal see the chain powered up. The transient starts
+* in power-down.
 VPD pd 0 DC 0 PWL(0 {vdd} 1u {vdd} 1.01u 0)
+
+* 10 uA DC on I, no tone
 VENV env 0 0
 VDCI dci 0 10
 .save v(out)
 
-* wake-up switches: each must be back on its off rail once the chain has woken (PMOS gates high, NMOS low)
+* wake-up switch gates
 .save v(vdd) v(xdut.xbias.ncg) v(xdut.xbias.vbg) v(xdut.xbias.wk) v(xdut.xgmi.wk) v(xdut.xgmi.wk2) v(xdut.xgmi.nwg)
 .save v(xdut.xgmi.pwg) v(xdut.xgmq.wk) v(xdut.xgmq.wk2) v(xdut.xgmq.nwg) v(xdut.xgmq.pwg)
+
+* drive scaled to this corner's Gm
 .include $ROOT/benches/gm_cal.ctl
+
 .control
 tran 2n 8u 0 5n
 
-* from the middle of the PD edge to the end of the record
+* settling from the middle of the PD edge
 let settle_sig = v(out)
 set settle_edges = ( 1.005u )
 set settle_level = 6.995u
 set settle_name = wake_ns
 
-* each wake-up switch's gate: its distance from its off rail in mV, PMOS gates from VDD, NMOS from VSS,
-* judged from 4 to 8 us
+* wake-up gates off their rails, mV
+* Every wake-up switch must be back on its off rail (PMOS gate at VDD, NMOS gate at VSS) once the
+* chain has woken. Each gate's distance from that rail is judged from 4 to 8 us.
 let peak_x = time
 let wake_ncg = (v(vdd) - v(xdut.xbias.ncg)) * 1e3
 let wake_vbg = (v(vdd) - v(xdut.xbias.vbg)) * 1e3

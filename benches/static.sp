@@ -1,11 +1,15 @@
-* static: static max error of the core, each input swept -FS..+FS, others at 10 uA (static_error)
+* static max error of the core, each input swept -FS..+FS, others at 10 uA
 .include $ROOT/benches/drivers.inc
+
+* out mirror and its load
 XOM vdd 0 ina nb pd out kpm_outmirror
 CL out 0 1p
+
+* sweep source
 .param sel=0
 VX vx 0 0
 
-* the swept input follows vx; the other seven sit at 10 uA
+* swept input, the others at 10 uA
 .param e0 = {sel == 0 ? 1 : 0}
 BC0 c0 0 V = e0 * v(vx) + (1 - e0) * 10
 .param e1 = {sel == 1 ? 1 : 0}
@@ -23,8 +27,8 @@ BC6 c6 0 V = e6 * v(vx) + (1 - e6) * 10
 .param e7 = {sel == 7 ? 1 : 0}
 BC7 c7 0 V = e7 * v(vx) + (1 - e7) * 10
 
-* the drivers' output devices of the winner (input 0) and of one loser (the other six losers sit at the
-* same point as input 1), for their least V_DS - V_dsat
+* driver outputs of the winner and one loser, for the margin
+* Input 1 stands for every loser because the other six sit at the same point.
 .save all
 .save @m.xd0.xpo.msky130_fd_pr__pfet_01v8[vds] @m.xd0.xpo.msky130_fd_pr__pfet_01v8[vdsat]
 .save @m.xd0.xno1.msky130_fd_pr__nfet_01v8[vds] @m.xd0.xno1.msky130_fd_pr__nfet_01v8[vdsat]
@@ -44,7 +48,7 @@ while k < 8
   reset
   dc vx -20 20 0.5
 
-  * currents into each core input and out of node A; +-1 uA around the tie with the other seven excluded
+  * core currents, +-1 uA around the tie excluded
   let maxerr_in0 = i(va0)
   let maxerr_in1 = i(va1)
   let maxerr_in2 = i(va2)

@@ -1,29 +1,38 @@
-* tone: envelope ripple and supply power with a 20 uA, 100 kHz I/Q tone (ripple, power)
+* envelope ripple and supply power with a 20 uA, 100 kHz I/Q tone
 .include $ROOT/benches/chain.inc
+
+* tone, no DC on I
 VPD pd 0 0
 VDCI dci 0 0
-* zero amplitude for the pedestal, then the 20 uA tone from 10 us (10 ns edge)
+* pedestal first, then 20 uA from 10 us with a 10 ns edge
 VENV env 0 PWL(0 0 10u 0 10.01u 20)
 .save v(out) v(vdd) vdd#branch
+
+* drive scaled to this corner's Gm
 .include $ROOT/benches/gm_cal.ctl
+
 .control
 tran 2n 25u 0 5n
 
-* pedestal: zero amplitude, one ripple period before the tone; then three whole ripple periods
-* (8 x 100 kHz) after 10 us of settling, on a ripple peak boundary
+* ripple at 8 x 100 kHz
 let ripple_sig = v(out)
+
+* pedestal over one ripple period before the tone
 set ripple_ped_from = 8.75u
 set ripple_ped_to = 10u
+
+* three ripple periods after 10 us of settling
+* The window starts on a ripple peak boundary.
 set ripple_window_from = 21.25u
 set ripple_window_to = 25u
 
-* supply power with the tone on, reference current included (IREF hangs on vdd)
+* supply power with IREF, tone on
 let power_v = v(vdd)
 let power_i = vdd#branch
 set power_from = 15u
 set power_to = 25u
 
-* OUT over the record, for the datasheet's plot (doc/figures.py)
+* OUT for doc/figures.py
 set wr_singlescale
 set wr_vecnames
 wrdata tone_out.txt v(out)

@@ -1,4 +1,4 @@
-* kokphasemax: the envelope detector, wiring only (I/Q transconductors, combiner, max core, out mirror, bias)
+* kokphasemax: envelope detector, block wiring
 .subckt kokphasemax VDD VSS VIP VIN VQP VQN IREF PD OUT
 XBIAS VDD VSS IREF PD PB NC PC VC1 VB1 kpm_bias
 XGMI VDD VSS VIP VIN IREF PB NC PC PD GNPI GNMI GPPI GPMI kpm_gm

@@ -1,27 +1,27 @@
-* kpm_bias: cascoded mirror tree from one bench current; biases for the Gm, combiner, core and out mirror
-* Unit: NMOS W=2 L=2 and PMOS W=4 L=2 carry 5 uA; IREF is itself the NMOS gate bus NB
+* kpm_bias: bias tree from IREF
 .subckt kpm_bias VDD VSS IREF PD PB NC PC VC1 VB1
 
 * power-down inverter
 XPDI PDB PD VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPDN PDB PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* reference diode: two units at 10 uA, so NB is the unit gate
+* reference diode, two units
 XNREF IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 XNREFOFF IREF PD VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* PB: unit PMOS diode fed by one NB unit
+* PB diode
 XNPB PB IREF VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPPB PB PB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPBOFF PB PDB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* NC: one NMOS diode of low W/L, so the bus cascodes hold their bottoms near one overdrive
+* NC diode
 XPNC NC PB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNNC NC NC VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNCOFF NC PD VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* NC wake-up: four PB units until a half-width copy of the NC diode beats a quarter of a PB unit
-* NC holds every bus cascode gate, about 5 pF.
+* NC wake-up
+* Four PB units charge NC, which holds about 5 pF of bus cascode gates, until a half-width copy of
+* the NC diode beats a quarter PB unit.
 XPNCW NCW PB VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=2 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16
 XPNCS NC NCG NCW VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPNCR NCD PB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -33,30 +33,27 @@ XPNG2 NCG PDB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd
 XNNG1 NCG NCD NG1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XNNG2 NG1 PDB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* PC: fold cascode gate, 0.45 V (5 uA in 86 kohm) below VDD plus one V_SG
-* At ss_cold PC rests near VSS, which still leaves the loads their V_SD.
+* PC, fold cascode gate
+* PC rests near VSS at ss_cold, which still leaves the loads their V_SD.
 XRPC VDD PCS VSS sky130_fd_pr__res_high_po w=0.35 l=86
 XPPC PC PC PCS VDD sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNPC PC IREF VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPCOFF PC PDB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* VC1: core cascode gate, 0.24 V (5 uA in 48 kohm) above a W=16 L=0.5 diode, so the M1 and Mc bottoms
-* keep about 0.2 V of V_DS at a 10 uA winner
+* VC1, core cascode gate
 XPVC VC1 PB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNVC VC1 VC1 VCS VSS sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
 XRVC VCS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=48
 XVCOFF VC1 PD VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* VB1: loser-clamp gate, a replica of the winner stack (Ma, M2) near VR with a clamp replica sixteen M3 wide
-* on top. A loser with a 0.63 uA deficit sits about 0.13 V below VR, and VB1 stays 0.1 V below VDD at ss_cold.
+* VB1 from a winner-stack replica
 XPVB VB1 PB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XN3R VB1 VB1 R2 R2 sky130_fd_pr__nfet_01v8 W=64 L=0.5 nf=32 ad=9.28 as=9.57 pd=73.28 ps=75.57
 XN2R R2 R2 R1 R1 sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
 XNAR R1 R1 VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
 XVBOFF VB1 PD VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* wake-up: while PB is still high after PD falls, WK pulls PB down with about 50 uA.
-* Detector: the PB unit copy beats a half-unit NB sink once PB has settled, WKB goes high, WK low.
+* PB wake-up
 XPWS WKB PB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNWS WKB IREF VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPWSOFF WKB PDB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -67,9 +64,9 @@ XNW1 WK WKB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122
 XNW2 WK PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XNWK PB WK VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* VB1 wake-up: about 1 uA from PB until a double copy of the replica's bottom diode carries 60% of the replica
-* current, so the wake-up also ends at ss_cold, where the replica's PMOS source runs near triode
-* VB1 alone would charge its eight clamp gates with the replica's 0.13 uA, which takes microseconds.
+* VB1 wake-up
+* The detector trips at 60% of the replica current, not more, because the replica's PMOS source runs
+* near triode at ss_cold.
 XPVBW VBW PB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPVBS VB1 VBG VBW VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XPVBR1 VBR PB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=16 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -82,7 +79,7 @@ XPVG2 VBG PDB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd
 XNVG1 VBG VBD VG1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XNVG2 VG1 PDB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* estimated wire loads (buses run to every block)
+* wire load until drawn
 CWNB IREF VSS 50f
 CWPB PB VSS 50f
 CWNC NC VSS 30f

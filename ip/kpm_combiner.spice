@@ -1,15 +1,15 @@
-* kpm_combiner: phase combiner, the eight core inputs A cos(phi - k 45 deg) from the I and Q gate buses
+* kpm_combiner: phase combiner into the eight core inputs
 .subckt kpm_combiner VDD VSS GNPI GNMI GPPI GPMI GNPQ GNMQ GPPQ GPMQ NC PB IN0 IN1 IN2 IN3 IN4 IN5 IN6 IN7
 
 * IN0 = +I
-* The P copy has no cascode: a winning input leaves it about 0.28 V at ss_cold, 1.62 V.
-* L=8 keeps its r_out for the static error.
+* The P copies are left uncascoded with L=8, because a winning input leaves them only about 0.28 V
+* at ss_cold.
 XP0 IN0 GPPI VDD VDD sky130_fd_pr__pfet_01v8 W=238 L=8 nf=17 ad=36.54 as=36.54 pd=257.22 ps=257.22
 XN0 n0 GNMI VSS VSS sky130_fd_pr__nfet_01v8 W=76.5 L=12 nf=17 ad=11.745 as=11.745 pd=86.22 ps=86.22
 XNC0 IN0 NC n0 VSS sky130_fd_pr__nfet_01v8 W=76.5 L=0.5 nf=17 ad=11.745 as=11.745 pd=86.22 ps=86.22
 
 * IN1 = +(I+Q)/sqrt2
-* 12 of the 17 unit fingers from each bus, 0.7059 = 1/sqrt2 - 0.17%
+* Twelve of the seventeen unit fingers from each bus give 0.7059, 0.17% below 1/sqrt2.
 XP1a IN1 GPPI VDD VDD sky130_fd_pr__pfet_01v8 W=168 L=8 nf=12 ad=28.42 as=28.42 pd=200.06 ps=200.06
 XP1b IN1 GPPQ VDD VDD sky130_fd_pr__pfet_01v8 W=168 L=8 nf=12 ad=28.42 as=28.42 pd=200.06 ps=200.06
 XN1a n1 GNMI VSS VSS sky130_fd_pr__nfet_01v8 W=54 L=12 nf=12 ad=9.135 as=9.135 pd=67.06 ps=67.06
@@ -52,9 +52,9 @@ XN7a n7 GNMI VSS VSS sky130_fd_pr__nfet_01v8 W=54 L=12 nf=12 ad=9.135 as=9.135 p
 XN7b n7 GNPQ VSS VSS sky130_fd_pr__nfet_01v8 W=54 L=12 nf=12 ad=9.135 as=9.135 pd=67.06 ps=67.06
 XNC7 IN7 NC n7 VSS sky130_fd_pr__nfet_01v8 W=108 L=0.5 nf=24 ad=16.965 as=16.965 pd=124.54 ps=124.54
 
-* standing current, 1 uA into every core input
-* At zero tone the eight inputs tie near zero and the winner node falls toward VR, where the limiter's
-* mismatch adds to the pedestal. One microamp more on every input keeps the winner clear of it.
+* standing current
+* Every core input gets 1 uA more to keep the winner clear of VR at zero tone, where the mismatch of
+* the limiters adds to the pedestal.
 XPS0 IN0 PB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPS1 IN1 PB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPS2 IN2 PB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -1,6 +1,8 @@
-* bandwidth.ctl: -3 dB bandwidth in MHz of the transfer bw_h (complex or magnitude, from an ac analysis that
-* starts well below the pole): the first frequency where |bw_h| falls through |bw_h| at the first point / sqrt(2),
-* linear between samples. It is printed as bw_mhz, or under the name in $bw_figure where a bench sets one.
+* -3 dB bandwidth in MHz of the transfer bw_h
+* bw_h comes from an ac analysis that starts well below the pole, complex or as a magnitude. The figure is
+* the first frequency where |bw_h| falls through its first point's value over sqrt(2), linear between
+* samples. It is printed as bw_mhz, or as $bw_figure when a bench sets one, and not at all without a
+* crossing.
 .control
 if $?bw_figure = 0
   set bw_figure = bw_mhz

@@ -1,5 +1,7 @@
-* clip.ctl: gain at 25 uA over gain at 10 uA, in dB, from clip_sig in a DC sweep of the drive that covers 0,
-* 10 and 25 uA (sweep variable in uA); each gain is taken from the zero-drive point.
+* gain at 25 uA over gain at 10 uA, in dB
+* clip_sig comes from a DC sweep of the drive in uA that covers 0, 10 and 25, and each gain is taken from
+* the zero point. It is printed as comp_db, and not at all when a point is missing or a gain is not
+* positive.
 .control
 let clip_m0 = 1e30
 let clip_m10 = 1e30

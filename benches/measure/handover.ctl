@@ -1,10 +1,12 @@
-* handover.ctl: output lag at a winner change. $handover_runs lists plots in pairs, a ramp at tone speed and
-* the same ramp much slower. Each plot holds the currents of the two crossing inputs (ho_a, ho_b), the output
-* current (ho_out), in amperes, and as scalars the windows ho_from, ho_cross, ho_to (steady before
-* the crossing, then around it), the slope of each input ho_rate (uA/us) and the crossing level ho_level (uA).
-* The dip is the largest rise of max(a, b) - out over its steady value. For each pair it prints handover_ns,
-* the extra dip of the fast ramp over the slope, dip_pct (the fast dip over the level) and tie_dip_ua (the
-* slow dip, the static part of the tie).
+* output lag at a change of winner
+* $handover_runs lists plots in pairs, a ramp at tone speed and then the same ramp much slower. Each plot
+* holds the two crossing inputs' currents ho_a and ho_b and the output current ho_out, in amperes. Its
+* scalars are the window bounds ho_from, ho_cross and ho_to (steady before the crossing, then around it),
+* each input's slope ho_rate (uA/us) and the crossing level ho_level (uA).
+* The dip is the largest rise of max(a, b) - out over its steady value. Each pair prints handover_ns (the
+* fast dip's excess over the slow dip, divided by the slope), dip_pct (the fast dip over the level) and
+* tie_dip_ua (the slow dip, the static part of the tie). A pair with a window outside its record, or a
+* run without its pair, prints nothing.
 .control
 set ho_phase = 0
 foreach ho_run $handover_runs
@@ -26,7 +28,7 @@ foreach ho_run $handover_runs
     set ho_dip_str = 1e30
   end
 
-  * pairs: the fast run keeps its dip, slope and level; the slow run completes the pair
+  * fast run first, then the slow run completes the pair
   if $ho_phase = 0
     set ho_fast_dip = $ho_dip_str
     let ho_r = vecmax(ho_rate)

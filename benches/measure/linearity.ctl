@@ -1,8 +1,10 @@
-* linearity.ctl: envelope linearity from a stepped-amplitude record. The bench gives lin_sig, lin_amp (step
-* amplitudes in uA, lin_amp[0] = 0 for the pedestal, one of them 10) and lin_start (window start of each
-* step). Each step's mean is taken over one whole tone period (10 us) and again 5 us later; prints the
-* worst |error| in dB over 2..20 uA and over all steps, gain normalised at 10 uA, and the largest change of
-* an error between the two windows.
+* envelope linearity from a record of amplitude steps
+* The bench gives lin_sig, lin_amp (step amplitudes in uA, lin_amp[0] = 0 for the pedestal and one step
+* at 10) and lin_start (each step's window start). Each step's mean is taken over one tone period (10 us)
+* and again 5 us later. With the pedestal subtracted and the gain normalised at 10 uA, the worst |error|
+* in dB is printed over 2..20 uA as lin_err_db and over all steps as lin30_err_db. The largest change of
+* an error over 2..20 uA between the two windows is printed as lin_shift_db. Without a 10 uA step, with
+* a step at or below the pedestal, or with a record that ends before the last window, nothing is printed.
 .control
 let lin_n = length(lin_amp)
 let lin_record = vecmax(time)
@@ -15,7 +17,7 @@ while lin_i < lin_n
   let lin_t2 = lin_t1 + 10e-6
   let lin_t3 = lin_t1 + 5e-6
   let lin_t4 = lin_t2 + 5e-6
-  * a window that the record does not cover keeps the marker, and the record then measures nothing
+  * a window past the record keeps the marker
   let lin_m = 1e30
   let lin_ms = 1e30
   meas tran lin_m avg lin_sig from=$&lin_t1 to=$&lin_t2
@@ -28,8 +30,7 @@ while lin_i < lin_n
   let lin_i = lin_i + 1
 end
 
-* gain of each step, pedestal subtracted, normalised at 10 uA
-* meas truncates a window at the end of the record, so a record too short measures nothing
+* meas truncates a window at the end of the record, so a short record must measure nothing
 let lin_ok = 1
 if vecmax(lin_mean) > 1e29 or vecmax(lin_meanshift) > 1e29 or vecmax(lin_start) + 15e-6 > lin_record * 1.000001
   let lin_ok = 0
@@ -41,6 +42,8 @@ if lin_ref < 0
   let lin_ok = 0
   let lin_ref = 0
 end
+
+* gain of each step, pedestal subtracted, normalised at 10 uA
 let lin_g = (lin_mean[lin_ref] - lin_mean[0]) / 10
 let lin_gs = (lin_meanshift[lin_ref] - lin_meanshift[0]) / 10
 let lin_i = 1

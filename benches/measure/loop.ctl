@@ -1,7 +1,8 @@
-* loop.ctl: loop gain T = H / (1 - H) from the closed-loop transfer H (vector loop_h) of each ac run in
-* $loop_runs, where H is the share of an injected current that the loop returns. Prints lg0_db (|T| at the
-* first point) for every run; then fc_mhz and pm_deg for every run if each has a unity crossing, or else
-* only pm_found_deg for those that have one, so a loop without a crossing leaves the row unmeasured.
+* loop gain, crossover and phase margin of each ac run
+* Each plot in $loop_runs holds loop_h, the closed-loop transfer H (the share of an injected current that
+* the loop returns), and the loop gain is T = H / (1 - H). Every run prints lg0_db, |T| at its first point.
+* When every run has a unity crossing, fc_mhz and pm_deg are printed for each. Otherwise only the runs
+* with a crossing print pm_found_deg, so a loop without one leaves the row unmeasured.
 .control
 set loop_total = 0
 set loop_count = 0

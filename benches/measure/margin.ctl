@@ -1,7 +1,8 @@
-* margin.ctl: least V_DS - V_dsat in mV over the devices in $margin_devices and over the points of a sweep
-* where the vector margin_judged is 1. $margin_runs lists pairs: a plot, then the name to print its figure
-* under. Each device's @DEV[vds] and @DEV[vdsat] must be saved. A run that lacks a device's vectors, or
-* judges no point, prints nothing; the device with the least margin is named in a plain line.
+* least V_DS - V_dsat in mV over devices and sweep points
+* $margin_devices lists the devices, and each one's @DEV[vds] and @DEV[vdsat] must be saved.
+* $margin_runs lists pairs of a plot and the name its figure is printed under. The points judged are
+* those where the plot's vector margin_judged is 1. A plain line after each figure names the device with
+* the least margin. A run that lacks a device's vectors, or judges no point, prints nothing.
 .control
 set margin_phase = 0
 foreach margin_token $margin_runs
@@ -17,7 +18,7 @@ foreach margin_token $margin_runs
     foreach margin_dev $margin_devices
       let margin_devices_n = margin_devices_n + 1
 
-      * a device whose vectors are missing leaves the one-point marker, which no sweep matches
+      * a device without vectors leaves the one-point marker, which no sweep matches
       let margin_d = 0
       let margin_d = abs(@{$margin_dev}[vds]) - abs(@{$margin_dev}[vdsat])
       if length(margin_d) = length(margin_judged) and length(margin_judged) > 1

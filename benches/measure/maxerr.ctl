@@ -1,8 +1,8 @@
-* maxerr.ctl: static max error, worst |i_out - max(i_0..i_7)| in uA over every judged point of every run.
-* Each plot named in $maxerr_runs holds the input currents maxerr_in0..maxerr_in7, the output current
-* maxerr_out (amperes) and maxerr_keep (1 where the point is judged, 0 around a tie). A run that lacks any
-* of them, or judges no point, leaves the figure unprinted. The figure is printed as max_err_ua, or under the
-* name in $maxerr_figure where a bench sets one.
+* static max error, the worst |i_out - max(i_0..i_7)| in uA
+* Each plot in $maxerr_runs holds the input currents maxerr_in0..maxerr_in7 and the output current
+* maxerr_out in amperes, and maxerr_keep (1 at a judged point, 0 around a tie). The worst over every
+* judged point of every run is printed as max_err_ua, or as $maxerr_figure when a bench sets one. If any
+* run lacks one of these vectors or judges no point, nothing is printed.
 .control
 if $?maxerr_figure = 0
   set maxerr_figure = max_err_ua

@@ -1,7 +1,8 @@
-* offsets.ctl: from the eight core-input offsets in the vector off_i (amperes, input k at index k; axes at
-* even k, diagonals at odd k), prints in uA the largest |offset|, the difference of the two families' means,
-* and the split o_k = c + a cos(k 45 deg) + b sin(k 45 deg) + e_k: off_d_ua = sqrt(a^2 + b^2), off_e_ua the
-* rms of e_k, off_spread_ua = max - mean.
+* offset figures of the eight core inputs, in uA
+* off_i holds the offsets in amperes, input k at index k (axes at even k, diagonals at odd k). Printed are
+* off_max_ua (the largest |offset|) and off_family_ua (the difference of the two families' means). From the
+* split o_k = c + a cos(k 45 deg) + b sin(k 45 deg) + e_k come off_d_ua = sqrt(a^2 + b^2), off_e_ua (the
+* rms of e_k) and off_spread_ua = max - mean. A vector of another length prints nothing.
 .control
 if length(off_i) = 8
   let off_max_ua = vecmax(abs(off_i)) * 1e6
@@ -9,7 +10,7 @@ if length(off_i) = 8
   let off_diagonals = (off_i[1] + off_i[3] + off_i[5] + off_i[7]) / 4
   let off_family_ua = abs(off_axes - off_diagonals) * 1e6
 
-  * least-squares split; the three terms are orthogonal over eight equal steps
+  * least-squares split, the terms orthogonal over eight equal steps
   let off_phase = vector(8) * pi / 4
   let off_c = mean(off_i)
   let off_a = mean(off_i * cos(off_phase)) * 2

@@ -1,7 +1,8 @@
-* peak.ctl: the largest magnitude that any of the vectors in $peak_vectors reaches while the vector peak_x
-* lies from $peak_from to $peak_to, printed under the name in $peak_figure. The vectors and peak_x live in
-* the plot $peak_plot (the current plot when unset); a bench scales them to the printed unit. A missing or
-* short vector, or a window with no point in it, prints nothing.
+* largest magnitude of a set of vectors within a window
+* The vectors named in $peak_vectors and peak_x live in the plot $peak_plot (the current plot when unset),
+* and a bench scales them to the printed unit. The largest magnitude any of them reaches while peak_x lies
+* from $peak_from to $peak_to is printed as $peak_figure. A missing or short vector, or a window with no
+* point in it, prints nothing.
 .control
 if $?peak_plot = 0
   set peak_plot = $curplot

@@ -1,12 +1,13 @@
-* points.ctl: figures read off swept curves. In the plot $points_plot (the current plot when unset) the
-* vector points_x is the sweep, rising at every step, and for each figure NAME the vector points_NAME is
-* its curve. $points_jobs lists jobs of four words, KIND NAME A B:
+* figures read off swept curves
+* In the plot $points_plot (the current plot when unset), points_x is the sweep, rising at every step, and
+* points_NAME is the curve of figure NAME. $points_jobs lists jobs of four words, KIND NAME A B:
 *   at NAME A -       the curve where points_x = A
 *   slope NAME A B    the curve's mean slope from points_x = A to points_x = B
-*   comp NAME F H     compression in dB at full scale F: the slope s from -H to H sets the drive F/s, and the
-*                     worse of 20 log10(F / curve) at +F/s and 20 log10(F / -curve) at -F/s is printed
-* Values between samples are linear. A point outside the sweep, a missing or short vector, a sweep that
-* does not rise, a zero slope, or a comp curve without a positive and a negative side prints nothing.
+*   comp NAME F H     compression in dB at full scale F, where the slope s from -H to H sets the drive F/s
+*                     and the worse of 20 log10(F / curve) at +F/s and 20 log10(F / -curve) at -F/s is printed
+* Each figure is printed as NAME, linear between samples. A point outside the sweep, a missing or short
+* vector, a sweep that does not rise, a zero slope, or a comp curve without a positive and a negative side
+* prints nothing. An unknown KIND prints a warning line instead.
 .control
 if $?points_plot = 0
   set points_plot = $curplot
@@ -30,7 +31,7 @@ foreach points_token $points_jobs
   if points_word eq 4
     let points_word = 0
 
-    * the job: its curve, then one or two passes of two probe points each
+    * the job's curve, then one or two passes of two probe points
     strcmp points_is_at $points_kind at
     strcmp points_is_slope $points_kind slope
     strcmp points_is_comp $points_kind comp
@@ -93,7 +94,7 @@ foreach points_token $points_jobs
       end
       let points_pass = points_pass + 1
       if points_ok and $points_is_comp = 0 and points_pass eq 2
-        * comp: the second pass probes +-F/s
+        * comp's second pass probes +-F/s
         let points_s = (points_v2 - points_v1) / (points_p2 - points_p1)
         if points_s gt 0
           let points_p1 = -($points_a) / points_s

@@ -1,6 +1,8 @@
-* ripple.ctl: envelope ripple, peak-to-peak over the pedestal-subtracted mean, in %. The bench gives the
-* vector ripple_sig and two windows, from $ripple_ped_from to $ripple_ped_to (pedestal, zero amplitude) and
-* from $ripple_window_from to $ripple_window_to (whole ripple periods of the tone).
+* envelope ripple in %, peak-to-peak over the pedestal-subtracted mean
+* The bench gives the vector ripple_sig, a pedestal window at zero amplitude ($ripple_ped_from to
+* $ripple_ped_to) and a window of whole ripple periods ($ripple_window_from to $ripple_window_to).
+* It is printed as ripple_pct, and not at all when the record ends before the window or the mean or the
+* swing is not positive.
 .control
 meas tran ripple_ped avg ripple_sig from=$ripple_ped_from to=$ripple_ped_to
 meas tran ripple_mean avg ripple_sig from=$ripple_window_from to=$ripple_window_to

@@ -1,7 +1,9 @@
-* settle.ctl: the last time that the vector settle_sig lies outside 2% of its final value after each edge,
-* worst of all edges, printed in ns under the name in $settle_name. The bench sets $settle_edges (a list of
-* edge times) and $settle_level (the time from each edge to the end of its level); the final value is the
-* level's mean over its last 0.5 us. A level that never leaves its band, has no signal or runs past the record prints nothing.
+* settling time in ns to 2% of final, worst over the edges
+* The bench gives the vector settle_sig, $settle_edges (a list of edge times) and $settle_level (the time
+* from each edge to the end of its level). The final value is the level's mean over its last 0.5 us, and
+* the settling time is the last time settle_sig lies outside 2% of it. The worst edge is printed as
+* $settle_name. If any level never leaves its band, has no signal or runs past the record, nothing is
+* printed.
 .control
 let settle_record = vecmax(time)
 let settle_worst = 0

@@ -1,6 +1,8 @@
-* track.ctl: rise of the pedestal-subtracted mean from the 5 uA step to the 20 uA step, in dB. The bench gives
-* the vector track_sig and three windows of whole tone periods at amplitude 0, 5 and 20 uA, from
-* $track_window0_from to $track_window0_to, and so on for track_window5 and track_window20.
+* rise of the pedestal-subtracted mean from the 5 uA step to the 20 uA step, in dB
+* The bench gives the vector track_sig and three windows of whole tone periods at amplitude 0, 5 and
+* 20 uA, from $track_window0_from to $track_window0_to and likewise for track_window5 and track_window20.
+* It is printed as track_db, and not at all when the record ends before the last window or a step's mean
+* is not above the pedestal.
 .control
 meas tran track_m0 avg track_sig from=$track_window0_from to=$track_window0_to
 meas tran track_m5 avg track_sig from=$track_window5_from to=$track_window5_to
