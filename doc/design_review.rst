@@ -3,12 +3,12 @@ Design review
 
 The plan was reviewed before any design work by reviewers who had only the requirements and the plan, and
 twice more as the first cut's runs and the amendment came in. Each finding below changed the plan. Cases
-C1 to C3 were found later in our own runs and are kept here in the same form. Every finding has a bench
+C1 to C4 were found later in our own runs and are kept here in the same form. Every finding has a bench
 that shows it, and most have a row of the project's own in ``signoff/kokphasemax.toml``, so that
 ``signoff run`` judges them at every corner.
 
-Unless a row says otherwise, figures come from the CI run of ``signoff run signoff/kokphasemax.toml`` on
-commit 1e200e2: tt is 1.8 V and 27 C, ss_cold is ss at 1.62 V and -40 C with high resistors and
+Unless a row says otherwise, figures come from the clean run that ``signoff run
+signoff/kokphasemax.toml --only faults`` makes of every row before it plants the faults, on commit f209272: tt is 1.8 V and 27 C, ss_cold is ss at 1.62 V and -40 C with high resistors and
 capacitors, ff_hot is ff at 1.98 V and 85 C with low ones, and mismatch is 10 fixed-seed samples at tt.
 The max core is its C-only extraction (drawn by ``layout/maxcore.py``), the other blocks are schematics
 with estimated wire loads. "Open" means the row stands in ``signoff/pending`` with its reason, after the
@@ -31,9 +31,9 @@ three attempts recorded in ``doc/design-notes.md``.
      - ripple and linearity
      - loser clamp M3 on every cell, its gate VB1 from a replica of the winner stack in kpm_bias
      - handover bench, row handover_lag (56 ns); ripple
-     - 177 ns (20 uA), 318 ns (2 uA); open
-     - 144, 311 ns
-     - 193, 338 ns
+     - 177 ns (20 uA), 320 ns (2 uA); open
+     - 144, 310 ns
+     - 193, 340 ns
    * - R2
      - The winner node stack does not fit at ss_cold
      - clipping at 1.25 FS
@@ -41,7 +41,7 @@ three attempts recorded in ``doc/design-notes.md``.
      - static bench, rows winner_node (1.25 V, open) and driver_window (50 mV)
      - v_win 1.286 V (open)
      - 1.418 V
-     - 1.173 V
+     - 1.174 V
    * - R3
      - The transconductor has no common-mode window at ss_cold
      - tone peaks clip
@@ -95,24 +95,24 @@ three attempts recorded in ``doc/design-notes.md``.
      - stability
      - stability points at both signs; IB2 at 60 uA
      - stability bench, row stability (45 deg), three points each loop
-     - max loop 52.9 to 57.3 deg, min loop 56.9 to 78.3 deg
-     - 55.0 to 73.6, 60.1 to 79.4 deg
-     - 53.0 to 57.4, 56.2 to 76.7 deg
+     - max loop 53.1 to 57.3 deg, min loop 56.7 to 78.2 deg
+     - 54.9 to 73.3, 60.3 to 79.4 deg
+     - 53.3 to 57.4, 55.8 to 76.5 deg
    * - R10
      - Min mode does not work beyond -3 uA
      - the core is not bidirectional
      - limiter sized for 1.25 FS at the VCM that the selector reaches; winner kept above the clamps
      - negative bench, row min_mode_error (0.4 uA)
-     - 0.082 uA
+     - 0.081 uA
      - 0.053 uA
-     - 0.151 uA
+     - 0.148 uA
    * - R11
      - The winner node leaves the P drivers no room at ss_cold
      - clipping at 1.25 FS
      - the combiner's P output is one long device fed from a diode whose cascode replica sits at a winner's level
      - static bench, row driver_window (50 mV); clip bench, row clip_125fs
      - 166.1 mV; clip -0.10 dB
-     - 75.7 mV; -0.18 dB
+     - 76.1 mV; -0.18 dB
      - 64.2 mV; -0.15 dB
    * - R12
      - The offset budget was spent in the standing currents
@@ -127,9 +127,9 @@ three attempts recorded in ``doc/design-notes.md``.
      - power and max-mode error
      - M5 steers IB2 between the highest input and VR into the VCM diode, which the limiters copy
      - negative bench, rows limiter_standing (1 uA) and min_mode_error
-     - 0.58 uA
+     - 0.56 uA
      - 0.53 uA
-     - 0.60 uA
+     - 0.58 uA
    * - R14
      - The hand-over budget is below what the max loop's phase margin allows
      - ripple
@@ -144,7 +144,7 @@ three attempts recorded in ``doc/design-notes.md``.
      - Ma, M1 and M2 kept in moderate inversion; the P driver fitted to the node (R11)
      - static bench (driver_window, static_error); clip bench
      - static error 0.025 uA; driver 166.1 mV
-     - 0.044 uA; 75.7 mV
+     - 0.044 uA; 76.1 mV
      - 0.010 uA; 64.2 mV
    * - R16
      - The matching areas set the bus poles, settling and start-up
@@ -178,6 +178,14 @@ three attempts recorded in ``doc/design-notes.md``.
      - ripple 11.42%; compression 0.15 dB
      - 11.09%; 0.14 dB
      - 11.75%; 0.18 dB
+   * - C4
+     - The driver copy in the core benches had drifted from kpm_gm's output stage (P diode cascode and its gate replica)
+     - bench fidelity
+     - drv in ``benches/drivers.inc`` rebuilt device for device from kpm_gm; the core benches run again
+     - static, negative, stability, handover and bandwidth benches
+     - stability 53.1 deg; static error 0.025 uA
+     - 54.9 deg; 0.044 uA
+     - 53.3 deg; 0.010 uA
 
 Notes on the open rows
 ----------------------
@@ -185,7 +193,9 @@ Notes on the open rows
 R1 and R14, the hand-over lag. The lag is set by the charge that the new winner's input node needs to
 climb from its clamp level to v_win, not by the max loop, so raising the v_a pole (M2 and Ma at four M1
 units) made it worse. The three attempts and their figures are in the design notes. The ripple row, which
-the lag feeds, is met at every corner.
+the lag feeds, is met at every corner. The same charge, about 0.1 pC a hand-over, is what the model,
+fitted to the DC sweeps, leaves out at a 0.63 uA tone, and it is why the 30 dB linearity stretch row is
+missed (doc/records.md).
 
 R2, R11 and R15, the winner node. v_win at +FS stays above 1.25 V at tt and ss_cold. The combiner's P
 output is one long uncascoded device that fits the node, so driver_window and clip_125fs hold at every

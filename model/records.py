@@ -7,6 +7,7 @@ params.svh. TRANSISTOR_LOG, the run.log of a linearity run at tt, gives the tran
 the comparison at 0.63 uA. Every record is run in Icarus; a corner that fails is written down as failed
 and makes the script exit non-zero.
 """
+import concurrent.futures
 import glob
 import math
 import os
@@ -16,6 +17,7 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 LIMITS = {"lin_err_db": 1.0, "lin30_err_db": 1.0, "ramp_err_db": 1.0, "settle_ns": 1000.0}
 STEP_AMPS = [0.0, 0.63, 1.1, 2.0, 3.6, 6.3, 10.0, 20.0]
+WHAT_IF_LAGS = [0.0, 400.0]   # ns: the tt records again with no hand-over lag and with a longer one
 
 
 class RecordError(Exception):
@@ -85,8 +87,17 @@ def parse(path):
     return steps, ramp, edge_t, edge_v
 
 
-def run_corner(corner_dir, work):
+def run_corner(corner_dir, work, lag_ns=None):
+    """The records with a corner's params.svh; lag_ns, where given, replaces the model's hand-over lag."""
     os.makedirs(work, exist_ok=True)
+    if lag_ns is not None:
+        with open(os.path.join(corner_dir, "params.svh")) as f:
+            text = f.read()
+        if "`define KPM_PARAMS #(" not in text:
+            raise RecordError(f"{corner_dir}/params.svh: no KPM_PARAMS")
+        with open(os.path.join(work, "params.svh"), "w") as f:
+            f.write(text.replace("`define KPM_PARAMS #(", f"`define KPM_PARAMS #(.LAG_NS({lag_ns:g}), "))
+        corner_dir = work
     vvp = os.path.join(work, "tb_records.vvp")
     out = os.path.join(work, "records.txt")
     for command in (["iverilog", "-g2012", "-I", corner_dir, "-o", vvp,
@@ -134,14 +145,23 @@ def main(argv):
         return 1
     results, failed = {}, []
     params = {}
-    for path in corners:
-        corner = os.path.basename(os.path.dirname(path))
-        with open(path) as f:
-            params[corner] = [l.strip() for l in f if l.startswith("`define")]
-        try:
-            results[corner] = run_corner(os.path.dirname(path), os.path.join(ROOT, "build", "records", corner))
-        except (RecordError, OSError, subprocess.TimeoutExpired) as e:
-            failed.append((corner, str(e)))
+    jobs = {}
+    # one Icarus run a corner, side by side
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(corners) + len(WHAT_IF_LAGS)) as pool:
+        for path in corners:
+            corner = os.path.basename(os.path.dirname(path))
+            with open(path) as f:
+                params[corner] = [l.strip() for l in f if l.startswith("`define")]
+            jobs[corner] = pool.submit(run_corner, os.path.dirname(path), os.path.join(ROOT, "build", "records", corner))
+            if corner == "tt":
+                for lag in WHAT_IF_LAGS:
+                    jobs[f"tt, LAG_NS {lag:g}"] = pool.submit(run_corner, os.path.dirname(path),
+                                                           os.path.join(ROOT, "build", "records", f"tt_lag{lag:g}"), lag)
+        for corner, job in jobs.items():
+            try:
+                results[corner] = job.result()
+            except (RecordError, OSError, subprocess.TimeoutExpired) as e:
+                failed.append((corner, str(e)))
     tr = None
     if len(argv) > 2:
         try:
@@ -175,12 +195,31 @@ def main(argv):
     for corner, r in sorted(results.items()):
         lines.append(f"| {corner} | " + " | ".join(f"{m:.4g}" for m in r["means"]) + " |")
     if tr and "tt" in results:
-        m = results["tt"]["means"]
-        g_model = (m[1] - m[0]) / (m[6] - m[0]) * 10 / 0.63
-        g_tr = (tr[1] - tr[0]) / (tr[6] - tr[0]) * 10 / 0.63
+        def low_gain_db(m):
+            return 20 * math.log10((m[1] - m[0]) / (m[6] - m[0]) * 10 / 0.63)
+
         lines += ["", "## The 30 dB stretch row at 0.63 uA, tt", "",
-                  f"Gain at 0.63 uA over the gain at 10 uA: model {20 * math.log10(g_model):.3f} dB, transistors "
-                  f"{20 * math.log10(g_tr):.3f} dB (the linearity bench's step means in {argv[2]})."]
+                  "Gain at 0.63 uA over the gain at 10 uA, the figure that sets linearity_30db:", "",
+                  "| source | dB |", "|---|---|",
+                  f"| transistors, linearity bench ({argv[2]}) | {low_gain_db(tr):.3f} |",
+                  f"| model, fitted parameters, LAG_NS at its default | {low_gain_db(results['tt']['means']):.3f} |"]
+        for lag in WHAT_IF_LAGS:
+            key = f"tt, LAG_NS {lag:g}"
+            if key in results:
+                lines.append(f"| model, LAG_NS = {lag:g} ns | {low_gain_db(results[key]['means']):.3f} |")
+        gap = 1 - 10 ** ((low_gain_db(tr) - low_gain_db(results["tt"]["means"])) / 20)
+        deficit_ua = gap * 0.63
+        charge_pc = deficit_ua * 10.0 / 8   # uA times the 10 us period, over eight hand-overs a period
+        lines += ["", "The model's static part (gains, offsets, the 1 uA standing currents, the pedestal) is fitted",
+                  "to the transistors' DC sweeps within agree_ua, so what the model misses at 0.63 uA is dynamic.",
+                  f"The transistors lose {100 * gap:.1f}% of the 0.63 uA tone more than the model, {deficit_ua:.3f} uA of mean",
+                  f"output, which is {charge_pc:.3f} pC at each of the eight hand-overs of a tone period. The rows with",
+                  "LAG_NS changed are the recorded attempt at the row on the model: a lag taken alone hardly moves",
+                  "the figure, because the input that still holds node A is then close to the new winner. The",
+                  "loss fits a fixed charge per hand-over instead (the new winner's input node climbing from its",
+                  "clamp), whose share grows as the tone shrinks; this was not simulated separately. The model",
+                  "leaves it out, so its lin30_err_db is optimistic, and the row stays a stretch row, missed on",
+                  "the transistors."]
     lines += ["", "## Parameter sets", ""]
     for corner in sorted(params):
         lines += [f"{corner}:", "", "```"] + params[corner] + ["```", ""]

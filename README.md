@@ -19,13 +19,14 @@ Kamsri, Songsataya, Riewruja), section 2.2, from a -+3 V, 0.5 um process to a si
 
 ## Results
 
-Every figure below comes from one CI run (`.ci/run` on a clean clone of commit 1e200e2, which runs
-`signoff run` on both configurations) at typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high resistors
-and capacitors) and fast (ff, 1.98 V, 85 C, low), with 10 fixed-seed mismatch samples at tt where a row asks
-for them. The max core is drawn (layout/maxcore.py) and simulated as its C-only extraction in every bench
-that uses it; the other blocks are schematics with estimated wire loads. signoff/kokphasemax.toml ends
-SIGNOFF OPEN: the rows not met stand in signoff/pending with their figures and reasons. signoff/maxcore.toml
-ends SIGNOFF PASS. Only SIGNOFF PASS is signed off.
+The figures below come from one sign-off run of every row at every corner: the clean run that
+`signoff run signoff/kokphasemax.toml --only faults` makes before it plants the faults, on commit f209272.
+The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high resistors and capacitors) and fast
+(ff, 1.98 V, 85 C, low), with 10 fixed-seed mismatch samples at tt where a row asks for them. The max core
+is drawn (layout/maxcore.py) and simulated as its C-only extraction in every bench that uses it; the other
+blocks are schematics with estimated wire loads. The model row compares the real-number model with those
+transistors. signoff/kokphasemax.toml ends SIGNOFF OPEN: the rows not met stand in signoff/pending with
+their figures and reasons. signoff/maxcore.toml ends SIGNOFF PASS. Only SIGNOFF PASS is signed off.
 
 | Row | Limit | tt | ss_cold | ff_hot | State | View |
 |---|---|---|---|---|---|---|
@@ -33,24 +34,24 @@ ends SIGNOFF PASS. Only SIGNOFF PASS is signed off.
 | Envelope ripple, 20 uA tone | at most 12% | 11.42 | 11.09 | 11.75 | met | extracted core |
 | Envelope linearity, 2 to 20 uA | at most 1 dB | 0.51 | 0.44 | 0.58 | met | extracted core |
 | Linearity under mismatch, 10 samples | at most 1 dB | 0.54 to 0.80 | | | met | extracted core |
-| Max-path bandwidth | at least 20 MHz | | 40.6 | | met | extracted core |
+| Max-path bandwidth | at least 20 MHz | | 40.7 | | met | extracted core |
 | Settling to 2%, 2 to 20 uA and back | at most 1000 ns | 868 | 853 | 903 | met | extracted core |
 | Supply power, 20 uA tone | at most 1.5 mW | 1.37 | | | met | extracted core |
-| Model agreement | at most 0.3 uA | | | | open (no model yet) | none (not built) |
+| Model agreement, static transfer | at most 0.3 uA | 0.075 | 0.141 | 0.095 | met | model against extracted core |
 | Function (tone 0, 5, 20 uA) | 12.04 -+ 1 dB | 12.21 | 12.13 | 12.25 | met | extracted core |
-| Selector loops' phase margin | at least 45 deg | 52.9 | 55.0 | 53.0 | met | extracted core |
+| Selector loops' phase margin | at least 45 deg | 53.1 | 54.9 | 53.3 | met | extracted core |
 | Start-up from power-down | at most 2000 ns | 1452 | 1516 | 1364 | met | extracted core |
 | Linearity over 30 dB (stretch) | at most 1 dB | 1.54 | 1.41 | 1.67 | missed | extracted core |
-| Bandwidth (stretch) | at least 40 MHz | | 40.6 | | met | extracted core |
+| Bandwidth (stretch) | at least 40 MHz | | 40.7 | | met | extracted core |
 
 "Extracted core" means the max core is its C-only extraction and the other blocks are schematics. The
 stability figure is the least over six points: the max loop at +2, 10 and 20 uA and the minimum loop with
 every input negative at -2, -10 and -20 uA. In signoff/maxcore.toml the drawn core alone, driven by
-schematic copies of the combiner's output stage into the out mirror, gives 40.6 MHz at ss_cold, with
-Magic and KLayout DRC clean and a netgen LVS match; it is 69.5 x 173.4 um (12,045 um2).
+schematic copies of the combiner's output stage into the out mirror, is held to the bandwidth at ss_cold,
+with Magic and KLayout DRC clean and a netgen LVS match; it is 69.5 x 173.4 um (12,045 um2).
 
 The project's own rows, one or more for each design review finding, are in doc/design_review.rst with
-their figures.
+their figures. doc/datasheet.md explains the design and shows its main curves.
 
 ## Ports
 
@@ -81,19 +82,20 @@ layout/plot.py makes doc/kpm_maxcore.png from it (`make plot`). The GDS is built
 
 ## Running it
 
-The project needs ngspice 45, the SKY130 kit (sky130A under $PDK_ROOT), Magic, Netgen, python3 with the
-klayout module, GNU make and the sign-off command `signoff`, which holds every figure to the
-specification's locked limits (signoff/kokphasemax.limits.toml, signoff/maxcore.limits.toml). The last
-line of a `signoff run` is its verdict, and only SIGNOFF PASS is signed off.
+The project needs ngspice 45, the SKY130 kit (sky130A under $PDK_ROOT), Magic, Netgen, Icarus Verilog 13
+(iverilog, vvp), python3 with the klayout module, GNU make and the sign-off command `signoff`, which holds
+every figure to the specification's locked limits (signoff/kokphasemax.limits.toml,
+signoff/maxcore.limits.toml). The last line of a `signoff run` is its verdict, and only SIGNOFF PASS is
+signed off. Two commands set it up and check it from a clean clone:
 
-The tests run the project's own measurement code against known answers:
-
-    make test
+    bash .ci/run     # installs what is missing, runs the tests, then signoff run on every configuration
+    make test        # the measures' and the fitter's tests alone
 
 CI (.ci/run) installs what it needs, runs `make test`, prints signoff/pending and runs `signoff run` on every
 configuration in signoff/ (`make signoff`, which first builds the GDS). Other targets: `make typical` (the
 chain's benches at tt and their table), `make crossings` (each block's shortest bench at the crossings of
-the specification's ranges, outside CI; results in doc/crossings.md). A single bench at one corner, while
+the specification's ranges, outside CI; results in doc/crossings.md), `make records` (the model's long
+records, doc/records.md) and `make datasheet` (the datasheet's plots, which installs matplotlib from PyPI). A single bench at one corner, while
 working:
 
     signoff sim signoff/kokphasemax.toml track --corner tt
@@ -108,14 +110,26 @@ bandwidth, core_bandwidth, stability, handover) share benches/drivers.inc, which
 through a copy of the combiner's output stage and loads node A with the out mirror.
 
 The figures are computed by the measures in benches/measure (settling, linearity, ripple, power, track,
-static max error, bandwidth, loop gain, handover, offsets, clipping, device margins). Each has known-answer
-cases in tests/cases: a signal with a set answer, a second case with the values in the other order where a
-measure picks a worst, and a missing or short input that must print nothing. Some node readings and
-figures are computed inline in their benches and have no tests of their own yet; signoff/pending lists
-them.
+static max error, bandwidth, loop gain, handover, offsets, clipping, device margins, readings and slopes
+off a swept curve, peaks over a window) and by benches/gm_cal.ctl. Each has known-answer cases in
+tests/cases: a signal with a set answer, a second case with the values in the other order where a
+measure picks a worst, and a missing or short input that must print nothing. The model's fitter and the
+records' measures (model/fit.py, model/records.py) have unit tests of the same kind in tests/test_*.py,
+which `make test` runs too.
+
+## Model
+
+model/kokphasemax.sv is a real-number SystemVerilog model of the chain, for records too long for the
+transistors. The model bench (model/bench.py, bench model in signoff/kokphasemax.toml) simulates the
+blocks at each corner with ammeters between them, fits the model's parameters to each block, replays the
+chain's static sweep in the model under Icarus and prints agree_ua, the worst difference from the
+transistors, with every fitted parameter. `make records` runs the model's long records (amplitude steps
+over 30 dB, a slow ramp, steps of I) at three corners into doc/records.md.
 
 ## Documents
 
+- doc/datasheet.md: the design explained, the porting note, ports, results and the main curves.
+- doc/records.md: the model's long records, written by `make records`.
 - doc/design_review.rst: the design review findings, with the bench and figure that shows each.
 - doc/design-notes.md: the design failures met, with cause and fix, and the attempts on the open rows.
 - doc/crossings.md: the crossings run and its results.

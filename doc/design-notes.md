@@ -427,3 +427,38 @@ Fix: drv's P diode and PK replica are kpm_gm's XM16, XM17 and XR22 to XM26 again
 judged figures read the currents that really enter the core, so the rows moved little; runs with the
 extracted core at tt after the change (`signoff sim ... --corner tt`): stability 53.1 deg worst of six
 points, handover 177 and 320 ns, bandwidth 48.8 MHz, min-mode error 0.081 uA.
+
+# The model and its bench
+
+## Device currents lost after reset in the model bench
+
+Seen: model bench, tt: x_i and i_out came out the same at every point of a DC sweep, so the
+transconductor fit found no slope.
+
+Cause: the bench saved @m...[id] and @r...[i] with `save` commands inside .control, and the `reset` that
+follows each `alterparam` drops them; the vectors then read the device's last value.
+
+Fix: the saves are `.save` lines in the deck, which `reset` keeps.
+
+## The combiner fit and the diagonal inputs
+
+Seen: model bench, tt, first cut: agree_ua 0.63 uA, the model reading high at every amplitude. The fitted
+offset of the diagonal inputs was 1.41 uA, against 1.13 uA at zero drive.
+
+Cause: each input's gain and offset were fitted over every point, losers included. A loser's node sits at
+its clamp, 0.6 V below a winner's, and its copy's current there lies off the winner's line. The fits ran
+at 0 and 90 deg only, where no diagonal input ever wins.
+
+Fix: the fits run at 0, 45, 90 and 135 deg, so every input wins in one of them, and each input's line is
+fitted through the points where its drive is the largest. Model bench with the extracted core: agree_ua
+0.075, 0.141 and 0.095 uA at tt, ss_cold and ff_hot.
+
+## A corner width that the DC sweeps cannot see
+
+Seen: model bench, tt: the core fit refused its answer, a corner width at the bottom of its search range.
+
+Cause: at DC the core's output equals its largest input within a few nA, even at the 8-way tie at zero
+tone, so the data hold no corner width; the fitter had been written to refuse an answer at either end.
+
+Fix: the search starts at 1e-4 uA, and an answer at that end is taken as a hard max. Only an answer at the
+top end, an output that follows no max, is refused.

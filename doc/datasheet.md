@@ -1,0 +1,171 @@
+# kokphasemax datasheet
+
+kokphasemax measures the amplitude of a low-IF signal for an AGC loop. It takes the I and Q voltages of the
+receiver, turns each into a current with a transconductor, and forms eight currents
+A cos(phi - k 45 deg), k = 0 to 7, in a phase combiner. A class-AB max core picks the largest of the eight,
+and an output mirror copies it into a 40 kohm res_high_po load. For a tone of amplitude A the largest of the
+eight phases lies between A cos(22.5 deg) and A, so OUT follows A with a ripple of about 8% at eight
+times the tone frequency, on top of a small pedestal. Everything runs from one 1.62 to 1.98 V supply over
+-40 to 85 C on SKY130.
+
+## Normal operation
+
+Drive VIP/VIN and VQP/VQN differentially around a 1.40 V common mode. The transconductor gives about
+88 uA/V at tt (83 uA/V at ss_cold and 94 uA/V at ff_hot, as benches/gm_cal.ctl reads it), so full scale, 20 uA at each core input, is about
+0.23 V differential. The inputs stay linear up to 1.25 times full scale, where the compression is 0.15 dB,
+and the input common mode may move 0.1 V either way.
+
+IREF takes a 10 uA reference current, which sets every bias. PD high powers the block down: every bias gate
+goes to its off rail and OUT falls to 0 V. After PD falls, OUT is within 2% of its final value in 1.4 to
+1.5 us.
+
+OUT is the voltage across R_L, so it reads R_L times the sum of three currents: the out mirror's own
+standing current (the pedestal, 2.3 uA), the 1 uA standing current that the combiner puts into every core
+input, and the envelope. At zero input OUT sits at 0.137 V, and with a 20 uA tone its mean is 0.90 V at tt.
+The AGC filter that follows should take the mean over at least one ripple period (1.25 us at 100 kHz) and
+subtract the zero-input level, which is how the linearity figures below are read.
+
+The envelope settles within 2% in 0.9 us after a step from 2 to 20 uA and back. The output pole is set by
+the bus poles of the transconductors (about 0.8 MHz) more than by R_L and C_L (40 ns). The max path alone,
+from a core input to node A, has 41 MHz of bandwidth at ss_cold.
+
+## How it works
+
+**Transconductors (kpm_gm).** Each is a degenerated NMOS pair with one 50 uA tail at the centre tap of its
+two R_S halves, folded through PMOS current-source loads into NMOS bus diodes. Unity N to P copies give a
+second pair of buses, so each transconductor exports four gate buses (GNP, GNM, GPP, GPM) that carry
+S + x/2 and S - x/2 for a signal current x and a standing current S of about 15 uA. The pair swings at
+most half its tail at 1.25 FS, which keeps axis and diagonal inputs at the same gain.
+
+**Combiner (kpm_combiner).** Each of the eight outputs is a long PMOS copy of a P bus and a cascoded NMOS
+copy of the other side's N bus, so it carries x cos(k 45 deg) + y sin(k 45 deg) with no standing current of
+its own. The axis outputs use 17 unit fingers; the diagonal outputs take 12 fingers from each of two buses,
+which is 1/sqrt(2) within 0.2%. A 1 uA PMOS source into every output keeps each core input live at zero
+tone.
+
+**Max core (kpm_maxcore).** This is the circuit of "Bi-directional Multiple-Input Maximum Circuit in
+Current-mode" (Karbkaew, Kamsri, Songsataya, Riewruja), section 2.2. Each input has a max cell: M1 shares
+its gate with the diode Ma, the follower M2 lets only the highest input drive that gate, and the clamp M3
+holds losing inputs a little below the winner so that a change of winner does not start from an empty
+node. Mc copies the winner's current out of node A. The minimum cell (M4, M5, Md and the IB2 tail) takes
+over when every input is negative: M5 steers IB2 towards the input with the highest node, the steered part
+sets the limiter gate VCM, and Md copies the limiters' current into node A. With every input negative the
+core therefore outputs the largest, least negative input, which is its second mode. The core is drawn
+(layout/maxcore.py), and every bench that uses it simulates its extraction.
+
+**Out mirror (kpm_outmirror).** A low-voltage cascode PMOS mirror supplies node A and copies its current
+1:1 into R_L. Its standing sink from NB keeps the diode on at zero input, and is the pedestal.
+
+**Bias (kpm_bias).** A cascoded mirror tree from IREF makes the unit gates (NMOS W2 L2 and PMOS W4 L2 carry
+5 uA), the cascode gates NC and PC, the core's cascode gate VC1 and the clamp gate VB1. Each line has a
+wake-up current that a replica ends once the line has settled, so power-up takes microseconds rather than
+the time the unit currents need to charge the long gates.
+
+## Porting note
+
+The published core runs from -+3 V in a 0.5 um process, with every transistor matched and in saturation,
+IB1 = 20 uA and IB2 = 0.5 uA. Three things do not survive the move to one 1.8 V supply.
+
+*Holding the cells at the edge of conduction.* The paper biases the clamp gate at about three threshold
+voltages above the input node's floor, so that M1 to M3 sit just at conduction. Three SKY130 thresholds
+with overdrive do not fit under 1.62 V at -40 C. We put M2, M3 and M5 in isolated p-wells with each body
+tied to its own source, which removes the body effect from the stack. VB1 is no longer a diode on a fixed
+IB1 but a replica of the winner stack (Ma and M2) with a wide clamp replica on top, fed with about 0.1 uA,
+so the clamps track the winner's own V_GS over process and temperature. A loser with a 0.63 uA deficit
+then sits about 0.13 V below the replica's level. The winner node still needs 1.29 V at full scale at tt
+and 1.42 V at ss_cold, above the 1.25 V that the plan aimed for (the winner_node row, open), so the
+combiner's P output is a single long device whose gate comes from a diode with a cascode replica at a
+winner's level.
+
+*The mid-rail.* In the paper the input currents flow into nodes near ground between the two supplies. Here
+no mid-rail near 0.9 V is made. The combiner's outputs are complementary current sources (a PMOS copy from
+VDD and a cascoded NMOS copy to VSS), so each core input floats at whatever the cell sets: about 1.2 V for
+a winner and 0.6 V for a clamped loser at tt. Node A sits one V_SG below VDD in the out mirror.
+
+*The two bias currents.* IB1 is gone with the fixed VB1 diode; its job is done by the replica above at a
+tiny fraction of the current, which keeps the clamps' gate line quiet and is decoupled with about 0.13 pF
+of gate. IB2 rises from 0.5 uA to 60 uA, because the minimum cell must work down to -FS, where it steers
+40 uA. A limiter biased from a follower would then carry tens of microamps in max mode. So M5 steers IB2
+between the highest input and a reference VR, only the steered part feeds the limiter gate, and the
+limiters stand at 0.5 to 0.6 uA in max mode.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V |
+| VIP, VIN | input | I voltage, differential, common mode 1.40 V (1.30 to 1.50 V) |
+| VQP, VQN | input | Q voltage, as I |
+| IREF | input | 10 uA reference current into the pin |
+| PD | input | high: power-down |
+| OUT | output | R_L (40 kohm) to VSS: pedestal plus envelope, 0.14 V at zero input, 0.90 V mean at 20 uA |
+
+## Results
+
+Every figure below comes from the clean run of `signoff run signoff/kokphasemax.toml --only faults` on
+commit f209272, which simulates every row at tt, ss_cold and ff_hot (and 10 fixed-seed mismatch samples at
+tt where a row asks for them); the rows are signoff's spec/table.md of that run. "Extracted core" means
+the max core is its C-only extraction and the other blocks are schematics with estimated wire loads; the
+offsets and the transconductor rows do not use the core. Rows named R1 to R16 are the project's own, from
+the design review (doc/design_review.rst). A missed row stands in signoff/pending with its attempts.
+
+| Row | Limit | Worst (where) | Range over corners | Status | View |
+|---|---|---|---|---|---|
+| Static max error: each input swept -FS to +FS, other seven at 10 uA, +-1 uA around the tie excluded, no trim | at most 0.4 uA | 0.043555 (ss_cold) | 0.0099956 to 0.043555 | met | extracted core |
+| Envelope ripple, peak-to-peak over mean, 20 uA 100 kHz I/Q tone (ideal 7.8) | at most 12 % | 11.752 (ff_hot) | 11.092 to 11.752 | met | extracted core |
+| Envelope linearity 2 to 20 uA: ripple-period mean, pedestal subtracted, gain normalised at 10 uA, worst \|error\| | at most 1 dB | 0.58052 (ff_hot) | 0.43952 to 0.58052 | met | extracted core |
+| Envelope linearity 2 to 20 uA under mismatch, every fixed-seed sample | at most 1 dB | 0.80059 (tt sample 8) | 0.53567 to 0.80059 | met | extracted core |
+| Max-path small-signal -3 dB bandwidth, selected input at 10 uA DC, others at zero | at least 20 MHz | 40.652 (ss_cold) | 40.652 | met | extracted core |
+| Output settling to within 2% of final, DC input steps 2 to 20 uA and back, worst of both | at most 1000 ns | 902.5 (ff_hot) | 852.5 to 902.5 | met | extracted core |
+| Supply power with the 20 uA tone, reference current included | at most 1.5 mW | 1.3669 (tt) | 1.3669 | met | extracted core |
+| Model against transistors: worst static-transfer difference over the static sweep, same corner | at most 0.3 uA | 0.14082 (ss_cold) | 0.074569 to 0.14082 | met | model against the extracted core |
+| Chain tracks a 100 kHz I/Q tone stepped 0, 5, 20 uA: rise of the pedestal-subtracted mean, 12.04 +- 1 dB | at least 11.04, at most 13.04 dB | 12.214 (tt) | 12.214 | met | extracted core |
+| Chain tracks a 100 kHz I/Q tone stepped 0, 5, 20 uA, every corner: 12.04 +- 1 dB | at least 11.04, at most 13.04 dB | 12.248 (ff_hot) | 12.128 to 12.248 | met | extracted core |
+| Phase margin of each selector loop (max and minimum cell), at 2, 10 and 20 uA on the winning input | at least 45 deg | 53.11 (tt) | 53.11 to 79.447 | met | extracted core |
+| From power-down release to the output within 2% of final, 10 uA DC input | at most 2000 ns | 1515.9 (ss_cold) | 1364.2 to 1515.9 | met | extracted core |
+| Envelope linearity over 30 dB, 0.63 to 20 uA | at most 1 dB | 1.6734 (ff_hot) | 1.4082 to 1.6734 | missed (stretch) | extracted core |
+| Max-path small-signal bandwidth, stretch | at least 40 MHz | 40.652 (ss_cold) | 40.652 | met (stretch) | extracted core |
+| Chain gain at 25 uA over gain at 10 uA, I driven at fixed voltages over the typical Gm: the corner spread of Gm at 1.25 FS does not clip | at least -1, at most 1 dB | -0.18454 (ss_cold) | -0.18454 to -0.10237 | met | extracted core |
+| R1: output lag behind the ideal max at a winner change, 20 and 2 uA tone slopes (2 deg of 100 kHz) | at most 56 ns | 340.16 (ff_hot) | 144.3 to 340.16 | missed | extracted core |
+| R2: winner node voltage at +FS, so the combiner's P outputs keep their window | at most 1.25 V | 1.4181 (ss_cold) | 1.174 to 1.4181 | missed | extracted core |
+| R2: least V_DS - V_dsat of the combiner output copies that drive the core, input 0 at +FS | at least 50 mV | 64.18 (ff_hot) | 64.18 to 166.1 | met | extracted core |
+| R3: least V_DS - V_dsat in the transconductor over +-1.25 FS at its common mode | at least 50 mV | 53.897 (ff_hot) | 53.897 to 74.418 | met | schematic |
+| R3: every transconductor device saturated with the input common mode 0.1 V low | at least 0 mV | 53.535 (ff_hot) | 53.535 to 73.99 | met | schematic |
+| R3: every transconductor device saturated with the input common mode 0.1 V high | at least 0 mV | 54.2 (ff_hot) | 54.2 to 74.766 | met | schematic |
+| R10: core output against the max with every other input at -FS, input swept -FS..+FS, ties +-1 uA excluded | at most 0.4 uA | 0.14806 (ff_hot) | 0.052538 to 0.14806 | met | extracted core |
+| R13: largest M4 limiter current in max mode on the negative sweep | at most 1 uA | 0.57712 (ff_hot) | 0.53494 to 0.57712 | met | extracted core |
+| R8, R16: largest distance of a wake-up switch's gate from its off rail 3 to 7 us after power-down ends | at most 100 mV | 0.93702 (ff_hot) | 0.23838 to 0.93702 | met | extracted core |
+| R4: drain of the winner's M1 against Mc's, input 0 at +FS | at least -20, at most 20 mV | 6.1865 (ss_cold) | 1.1339 to 6.1865 | met | extracted core |
+| R5: mean offset of the axis inputs against the diagonal inputs, zero tone | at most 0.1 uA | 0.042607 (ss_cold) | 0.018524 to 0.042607 | met | schematic |
+| R6: worst core-input offset at zero tone, every fixed-seed sample (2.2 sigma of 0.05 uA) | at most 0.11 uA | 0.26396 (tt sample 3) | 0.11706 to 0.26396 | missed | schematic |
+| R7: linearity errors from windows half a tone period apart agree, every fixed-seed sample | at most 0.05 dB | 0.00060729 (tt sample 7) | 0.0001086 to 0.00060729 | met | extracted core |
+| The out mirror's pedestal as the model bench fits it, held to the datasheet's window of 2.3 -+ 0.5 uA | at least 1.8, at most 2.8 uA | 2.2683 (ss_cold) | 2.2683 to 2.3137 | met | model fit of the schematic out mirror |
+
+## Curves
+
+The plots are made by `make datasheet` (doc/figures.py) from `signoff sim` runs of the model, tone,
+linearity and bandwidth benches at tt, ss_cold and ff_hot on commit 7faf3fc, with the max core extracted.
+The model plot shows the model's replay of the static sweep beside the transistors' at three phases
+between the axis and the diagonal.
+
+![Static transfer](fig_static.png)
+
+![Model against transistors](fig_model.png)
+
+![Envelope of a 20 uA tone](fig_tone.png)
+
+![Linearity](fig_linearity.png)
+
+![Max-path response](fig_bandwidth.png)
+
+![The drawn max core](kpm_maxcore.png)
+
+## Model
+
+model/kokphasemax.sv is a real-number model of the chain for long records in Icarus. It reads like the
+circuit: each transconductor is x = XS tanh(GM v / XS), the combiner gives each input a gain and an offset,
+the core is a soft max of corner width W (a hard max in practice), taken LAG_NS late for the hand-over, and
+the out mirror adds its gain, its pedestal and one output pole. The model bench (model/bench.py) fits these
+parameters to each block at each corner from ammeters between the blocks, then replays the chain's static
+sweep in the model and compares it with the transistors (the model_agreement row). LAG_NS is not fitted;
+it defaults to the handover bench's 180 ns at tt. doc/records.md holds the model's long records.
