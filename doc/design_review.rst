@@ -7,9 +7,9 @@ C1 to C4 were found later in our own runs and are kept here in the same form. Ev
 that shows it, and most have a row of the project's own in ``signoff/kokphasemax.toml``, so that
 ``signoff run`` judges them at every corner.
 
-Unless a row says otherwise, figures come from the clean run that ``signoff run
-signoff/kokphasemax.toml --only faults`` makes of every row before it plants the faults, on commit f209272: tt is 1.8 V and 27 C, ss_cold is ss at 1.62 V and -40 C with high resistors and
-capacitors, ff_hot is ff at 1.98 V and 85 C with low ones, and mismatch is 10 fixed-seed samples at tt.
+Unless a row says otherwise, figures come from the CI run of commit 403a3b3 (``signoff run
+signoff/kokphasemax.toml`` on a clean clone): tt is 1.8 V and 27 C, ss_cold is ss at 1.62 V and -40 C with
+high resistors and capacitors, ff_hot is ff at 1.98 V and 85 C with low ones, and mismatch is 10 fixed-seed samples at tt.
 The max core is its C-only extraction (drawn by ``layout/maxcore.py``), the other blocks are schematics
 with estimated wire loads. "Open" means the row stands in ``signoff/pending`` with its reason, after the
 three attempts recorded in ``doc/design-notes.md``.

@@ -19,8 +19,8 @@ Kamsri, Songsataya, Riewruja), section 2.2, from a -+3 V, 0.5 um process to a si
 
 ## Results
 
-The figures below come from one sign-off run of every row at every corner: the clean run that
-`signoff run signoff/kokphasemax.toml --only faults` makes before it plants the faults, on commit f209272.
+The figures below come from the CI run of commit 403a3b3 (`.ci/run` on a clean clone, which runs
+`signoff run` on both configurations); the full run on commit f209272 gave the same figures.
 The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high resistors and capacitors) and fast
 (ff, 1.98 V, 85 C, low), with 10 fixed-seed mismatch samples at tt where a row asks for them. The max core
 is drawn (layout/maxcore.py) and simulated as its C-only extraction in every bench that uses it; the other

@@ -4,15 +4,16 @@ kokphasemax measures the amplitude of a low-IF signal for an AGC loop. It takes 
 receiver, turns each into a current with a transconductor, and forms eight currents
 A cos(phi - k 45 deg), k = 0 to 7, in a phase combiner. A class-AB max core picks the largest of the eight,
 and an output mirror copies it into a 40 kohm res_high_po load. For a tone of amplitude A the largest of the
-eight phases lies between A cos(22.5 deg) and A, so OUT follows A with a ripple of about 8% at eight
-times the tone frequency, on top of a small pedestal. Everything runs from one 1.62 to 1.98 V supply over
+eight phases lies between A cos(22.5 deg) and A, so OUT follows A with a ripple at eight times the tone
+frequency, on top of a small pedestal. The ripple is 8% for the static transfer and 11 to 12% with a
+100 kHz tone, where each change of winner lags. Everything runs from one 1.62 to 1.98 V supply over
 -40 to 85 C on SKY130.
 
 ## Normal operation
 
 Drive VIP/VIN and VQP/VQN differentially around a 1.40 V common mode. The transconductor gives about
-88 uA/V at tt (83 uA/V at ss_cold and 94 uA/V at ff_hot, as benches/gm_cal.ctl reads it), so full scale, 20 uA at each core input, is about
-0.23 V differential. The inputs stay linear up to 1.25 times full scale, where the compression is 0.15 dB,
+88 uA/V at tt (83 uA/V at ss_cold and 94 uA/V at ff_hot, as benches/gm_cal.ctl reads it), so full
+scale, 20 uA at each core input, is about 0.23 V differential. The inputs stay linear up to 1.25 times full scale, where the compression is 0.15 dB,
 and the input common mode may move 0.1 V either way.
 
 IREF takes a 10 uA reference current, which sets every bias. PD high powers the block down: every bias gate
@@ -73,21 +74,41 @@ tied to its own source, which removes the body effect from the stack. VB1 is no 
 IB1 but a replica of the winner stack (Ma and M2) with a wide clamp replica on top, fed with about 0.1 uA,
 so the clamps track the winner's own V_GS over process and temperature. A loser with a 0.63 uA deficit
 then sits about 0.13 V below the replica's level. The winner node still needs 1.29 V at full scale at tt
-and 1.42 V at ss_cold, above the 1.25 V that the plan aimed for (the winner_node row, open), so the
+and 1.42 V at ss_cold, above the 1.25 V of the winner_node row, which stays open, so the
 combiner's P output is a single long device whose gate comes from a diode with a cascode replica at a
 winner's level.
 
-*The mid-rail.* In the paper the input currents flow into nodes near ground between the two supplies. Here
+*The mid-rail.* In the paper the input currents flow into nodes near ground, midway between the two
+supplies. Here
 no mid-rail near 0.9 V is made. The combiner's outputs are complementary current sources (a PMOS copy from
 VDD and a cascoded NMOS copy to VSS), so each core input floats at whatever the cell sets: about 1.2 V for
 a winner and 0.6 V for a clamped loser at tt. Node A sits one V_SG below VDD in the out mirror.
 
-*The two bias currents.* IB1 is gone with the fixed VB1 diode; its job is done by the replica above at a
-tiny fraction of the current, which keeps the clamps' gate line quiet and is decoupled with about 0.13 pF
-of gate. IB2 rises from 0.5 uA to 60 uA, because the minimum cell must work down to -FS, where it steers
+*The two bias currents.* IB1 is gone with the fixed VB1 diode. The replica above does its job at a tiny
+fraction of the current, and its line is decoupled with about 0.13 pF of gate so that the clamps stay
+quiet. IB2 rises from 0.5 uA to 60 uA, because the minimum cell must work down to -FS, where it steers
 40 uA. A limiter biased from a follower would then carry tens of microamps in max mode. So M5 steers IB2
 between the highest input and a reference VR, only the steered part feeds the limiter gate, and the
 limiters stand at 0.5 to 0.6 uA in max mode.
+
+## Operating points at tt
+
+These are read from the gm_window and outmirror benches (`signoff sim ... --corner tt` on commit 0a0c1b6,
+schematic) and from the static and negative benches of the CI run of 403a3b3 (extracted core).
+
+| Node or quantity | Value | Condition |
+|---|---|---|
+| transconductor tail node T, pair source SP | 0.50 V, 0.68 V | zero input |
+| fold node D1, load gate PL | 1.31 V, 0.45 V | zero input |
+| N bus GNP, P bus GPP | 0.67 V, 0.65 V | zero input |
+| bus standing current S | 15.4 uA | zero input |
+| bias lines NB, PB, NC, PC | 0.76, 0.52, 0.89, 0.23 V | |
+| winning core input, a losing one at its clamp | 1.29 V, 0.63 V | input 0 at +FS, others at 10 uA |
+| winning core input in min mode | 0.94 V | input 0 at -10 uA, others at -FS |
+| node A, OUT | 0.74 V, 0.49 V | i_out = 10 uA |
+| node A | 0.68 V | i_out = 25 uA |
+| out mirror supply current | 24.5 uA, 44.5 uA | i_out = 10 uA, 20 uA |
+| out mirror gain, node A pole | 0.998, 93 MHz | 2 to 20 uA; 10 uA |
 
 ## Ports
 
@@ -102,9 +123,9 @@ limiters stand at 0.5 to 0.6 uA in max mode.
 
 ## Results
 
-Every figure below comes from the clean run of `signoff run signoff/kokphasemax.toml --only faults` on
-commit f209272, which simulates every row at tt, ss_cold and ff_hot (and 10 fixed-seed mismatch samples at
-tt where a row asks for them); the rows are signoff's spec/table.md of that run. "Extracted core" means
+Every figure below comes from the CI run of commit 403a3b3, whose `signoff run` simulates every row at
+tt, ss_cold and ff_hot, with 10 fixed-seed mismatch samples at tt where a row asks for them. The rows are
+signoff's spec/table.md of that run. "Extracted core" means
 the max core is its C-only extraction and the other blocks are schematics with estimated wire loads; the
 offsets and the transconductor rows do not use the core. Rows named R1 to R16 are the project's own, from
 the design review (doc/design_review.rst). A missed row stands in signoff/pending with its attempts.
@@ -167,5 +188,6 @@ circuit: each transconductor is x = XS tanh(GM v / XS), the combiner gives each 
 the core is a soft max of corner width W (a hard max in practice), taken LAG_NS late for the hand-over, and
 the out mirror adds its gain, its pedestal and one output pole. The model bench (model/bench.py) fits these
 parameters to each block at each corner from ammeters between the blocks, then replays the chain's static
-sweep in the model and compares it with the transistors (the model_agreement row). LAG_NS is not fitted;
-it defaults to the handover bench's 180 ns at tt. doc/records.md holds the model's long records.
+sweep in the model and compares it with the transistors (the model_agreement row: 0.075, 0.141 and
+0.095 uA at tt, ss_cold and ff_hot against 0.3 uA). LAG_NS is not fitted. It defaults to 180 ns, near the
+handover bench's 177 ns at a 20 uA tone at tt. doc/records.md holds the model's long records.
