@@ -193,8 +193,8 @@ Notes on the open rows
 R1 and R14, the hand-over lag. The lag is set by the charge that the new winner's input node needs to
 climb from its clamp level to v_win, not by the max loop, so raising the v_a pole (M2 and Ma at four M1
 units) made it worse. The three attempts and their figures are in the design notes. The ripple row, which
-the lag feeds, is met at every corner. The same charge, about 0.1 pC a hand-over, is what the model,
-fitted to the DC sweeps, leaves out at a 0.63 uA tone, and it is why the 30 dB linearity stretch row is
+the lag feeds, is met at every corner. At a 0.63 uA tone the transistors lose about 0.1 pC a hand-over
+more than the model, which is fitted to the DC sweeps, and this is why the 30 dB linearity stretch row is
 missed (doc/records.md).
 
 R2, R11 and R15, the winner node. v_win at +FS stays above 1.25 V at tt and ss_cold. The combiner's P

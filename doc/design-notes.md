@@ -462,3 +462,16 @@ tone, so the data hold no corner width; the fitter had been written to refuse an
 
 Fix: the search starts at 1e-4 uA, and an answer at that end is taken as a hard max. Only an answer at the
 top end, an output that follows no max, is refused.
+
+## 30 dB linearity: one attempt
+
+Seen: linearity bench, tt: 1.54 dB over 0.63 to 20 uA against the stretch row's 1 dB. The model, fitted
+to the DC sweeps, gives 0.27 dB at the same amplitudes, and a hand-over lag from 0 to 400 ns in the model
+moves that by under 0.01 dB (doc/records.md). At a 0.63 uA tone the transistors lose about 0.09 uA of mean
+output more than the model, about 0.1 pC at each of the eight hand-overs of a period.
+
+Attempt: the loser clamps M3 at twice their width (W40, nf 20), so that a loser sits closer to the winner
+and a new winner has less to climb. Linearity bench at tt, max core as its schematic in both runs
+(`signoff sim ... --schematic`, in a copy of the project): 1.51 dB against 1.48 dB without the change, so
+the clamp's extra capacitance cancels what it saves. Not adopted; the row stays a stretch row with its best
+figure, 1.41 dB at ss_cold and 1.54 dB at tt.

@@ -45,12 +45,12 @@ The model's static part (gains, offsets, the 1 uA standing currents, the pedesta
 to the transistors' DC sweeps within agree_ua, so what the model misses at 0.63 uA is dynamic.
 The transistors lose 13.7% of the 0.63 uA tone more than the model, 0.086 uA of mean
 output, which is 0.108 pC at each of the eight hand-overs of a tone period. The rows with
-LAG_NS changed are the recorded attempt at the row on the model: a lag taken alone hardly moves
-the figure, because the input that still holds node A is then close to the new winner. The
-loss fits a fixed charge per hand-over instead (the new winner's input node climbing from its
-clamp), whose share grows as the tone shrinks; this was not simulated separately. The model
-leaves it out, so its lin30_err_db is optimistic, and the row stays a stretch row, missed on
-the transistors.
+LAG_NS changed show that a lag taken alone hardly moves the figure, because the input that
+still holds node A is then close to the new winner. The loss fits a fixed charge per hand-over
+instead, whose share grows as the tone shrinks. One attempt on the transistors, the loser clamps
+at twice their width so that a new winner climbs less, did not help (doc/design-notes.md, 30 dB
+linearity). The model leaves the charge out, so its lin30_err_db is optimistic, and the row stays
+a stretch row, missed on the transistors.
 
 ## Parameter sets
 
