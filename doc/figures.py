@@ -7,7 +7,6 @@ sweeps (model: CORNER/*.txt), the tone bench's OUT record (tone: tt/tone_out.txt
 step means (linearity: CORNER/run.log) and the bandwidth bench's response (bandwidth:
 CORNER/bw_response.txt), and writes doc/fig_*.png. A missing or unreadable file fails.
 """
-import math
 import os
 import sys
 
@@ -19,9 +18,9 @@ import matplotlib.pyplot as plt  # noqa: E402
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "..", "model"))
 import fit  # noqa: E402
+import records  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
-STEP_AMPS = [0.0, 0.63, 1.1, 2.0, 3.6, 6.3, 10.0, 20.0]
 
 
 def folder(run, bench, corner):
@@ -84,15 +83,9 @@ def tone(run):
 def linearity(run):
     fig, ax = figure()
     for corner in CORNERS:
-        path = os.path.join(folder(run, "linearity", corner), "run.log")
-        with open(path) as f:
-            means = [float(l.split("=")[1].split()[0]) for l in f if l.startswith("lin_m ")]
-        if len(means) != len(STEP_AMPS):
-            raise SystemExit(f"{path}: {len(means)} step means, {len(STEP_AMPS)} expected")
-        ref = (means[6] - means[0]) / 10.0
-        amps = STEP_AMPS[1:]
-        err = [20 * math.log10((m - means[0]) / a / ref) for a, m in zip(amps, means[1:])]
-        ax.semilogx(amps, err, "o-", label=corner)
+        means = records.transistor_means(os.path.join(folder(run, "linearity", corner), "run.log"))
+        errors = records.gain_errors_db(records.STEP_AMPS, means)
+        ax.semilogx(list(errors), list(errors.values()), "o-", label=corner)
     ax.axhspan(-1, 1, alpha=0.1)
     ax.set_xlabel("tone amplitude (uA)")
     ax.set_ylabel("gain error against 10 uA (dB)")
@@ -120,7 +113,7 @@ def main(argv):
     try:
         for plot in (static, model, tone, linearity, bandwidth):
             plot(argv[1])
-    except (fit.FitError, OSError, ValueError) as e:
+    except (fit.FitError, records.RecordError, OSError, ValueError) as e:
         print(f"figures: {e}")
         return 1
     return 0

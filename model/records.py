@@ -24,20 +24,27 @@ class RecordError(Exception):
     pass
 
 
-def lin_errors(amps, means, lowest):
-    """Worst |20 log10(gain(A) / gain(10 uA))| over lowest <= A <= 20, gain(A) = (mean(A) - mean(0)) / A."""
+def gain_errors_db(amps, means):
+    """20 log10(gain(A) / gain(10 uA)) at each amplitude A > 0, gain(A) = (mean(A) - mean(0)) / A, as a
+    dict A -> dB."""
     if 0.0 not in amps or 10.0 not in amps or len(amps) != len(means):
         raise RecordError("linearity: the record needs amplitudes 0 and 10 uA")
     m0 = means[amps.index(0.0)]
     ref = (means[amps.index(10.0)] - m0) / 10.0
-    worst = 0.0
+    errors = {}
     for a, m in zip(amps, means):
-        if lowest - 1e-9 <= a <= 20.0 + 1e-9 and a > 0:
+        if a > 0:
             gain = (m - m0) / a
             if gain <= 0 or ref <= 0:
                 raise RecordError(f"linearity: no gain at {a} uA")
-            worst = max(worst, abs(20 * math.log10(gain / ref)))
-    return worst
+            errors[a] = 20 * math.log10(gain / ref)
+    return errors
+
+
+def lin_errors(amps, means, lowest):
+    """Worst |gain error| in dB against 10 uA over lowest <= A <= 20."""
+    return max([abs(e) for a, e in gain_errors_db(amps, means).items() if lowest - 1e-9 <= a <= 20.0 + 1e-9],
+               default=0.0)
 
 
 def settle(times, values, edge_count=2):
@@ -123,7 +130,7 @@ def run_corner(corner_dir, work, lag_ns=None):
 
 
 def transistor_means(run_log):
-    """The linearity bench's eight step means (lin_m, V at OUT) from its run.log at tt."""
+    """The linearity bench's eight step means (lin_m, V at OUT) from the run.log of one corner."""
     try:
         with open(run_log) as f:
             values = [float(l.split("=")[1].split()[0]) for l in f if l.startswith("lin_m ")]
@@ -170,10 +177,10 @@ def main(argv):
             failed.append(("transistors", str(e)))
 
     lines = ["# Long records of the model", "",
-             "Written by model/records.py (`make records`), not by hand. The model is model/kokphasemax.sv with",
-             "each corner's parameters as the model bench fitted them; every figure below is the model's.", "",
-             "Made by `make records`, whose steps are the model bench and the linearity bench at tt, ss_cold and",
-             f"ff_hot (`signoff sim`, folders under build/runs) and then `python3 model/records.py {' '.join(argv[1:])}`.", "",
+             "Written by `make records`, not by hand: its steps are the model bench and the linearity bench at tt,",
+             "ss_cold and ff_hot (`signoff sim`, folders under build/runs), then",
+             f"`python3 model/records.py {' '.join(argv[1:])}`. The model is model/kokphasemax.sv with each corner's",
+             "parameters as the model bench fitted them; every figure below is the model's.", "",
              "Records: tone amplitudes 0, 0.63, 1.1, 2, 3.6, 6.3, 10 and 20 uA at 100 kHz, each settled 10 us and",
              "averaged over 4 whole periods (lin_err_db over 2 to 20 uA, lin30_err_db over 0.63 to 20 uA, both",
              "against the gain at 10 uA, pedestal subtracted, as the linearity bench does); a 0 to 20 uA ramp over",
@@ -194,20 +201,24 @@ def main(argv):
               "|---|" + "---|" * len(STEP_AMPS)]
     for corner, r in sorted(results.items()):
         lines.append(f"| {corner} | " + " | ".join(f"{m:.4g}" for m in r["means"]) + " |")
+    low_gain_db = {}
     if tr and "tt" in results:
-        def low_gain_db(m):
-            return 20 * math.log10((m[1] - m[0]) / (m[6] - m[0]) * 10 / 0.63)
-
+        try:
+            low_gain_db = {key: gain_errors_db(STEP_AMPS, means)[0.63]
+                           for key, means in [("transistors", tr)] + [(k, r["means"]) for k, r in results.items()]}
+        except RecordError as e:
+            failed.append(("transistors", str(e)))
+    if low_gain_db:
         lines += ["", "## The 30 dB stretch row at 0.63 uA, tt", "",
                   "Gain at 0.63 uA over the gain at 10 uA, the figure that sets linearity_30db:", "",
                   "| source | dB |", "|---|---|",
-                  f"| transistors, linearity bench ({argv[2]}) | {low_gain_db(tr):.3f} |",
-                  f"| model, fitted parameters, LAG_NS at its default | {low_gain_db(results['tt']['means']):.3f} |"]
+                  f"| transistors, linearity bench ({argv[2]}) | {low_gain_db['transistors']:.3f} |",
+                  f"| model, fitted parameters, LAG_NS at its default | {low_gain_db['tt']:.3f} |"]
         for lag in WHAT_IF_LAGS:
             key = f"tt, LAG_NS {lag:g}"
-            if key in results:
-                lines.append(f"| model, LAG_NS = {lag:g} ns | {low_gain_db(results[key]['means']):.3f} |")
-        gap = 1 - 10 ** ((low_gain_db(tr) - low_gain_db(results["tt"]["means"])) / 20)
+            if key in low_gain_db:
+                lines.append(f"| model, LAG_NS = {lag:g} ns | {low_gain_db[key]:.3f} |")
+        gap = 1 - 10 ** ((low_gain_db["transistors"] - low_gain_db["tt"]) / 20)
         deficit_ua = gap * 0.63
         charge_pc = deficit_ua * 10.0 / 8   # uA times the 10 us period, over eight hand-overs a period
         lines += ["", "The model's static part (gains, offsets, the 1 uA standing currents, the pedestal) is fitted",

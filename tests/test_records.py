@@ -31,6 +31,21 @@ class Linearity(unittest.TestCase):
         self.assertAlmostEqual(records.lin_errors(AMPS, means, 2.0), 0.0, places=9)
         self.assertAlmostEqual(records.lin_errors(AMPS, means, 0.63), -20 * math.log10(0.5), places=6)
 
+    def test_gain_errors_signed(self):
+        # each amplitude's own error, with its sign: 2 uA 10% low, 20 uA 20% high, 10 uA the reference
+        means = [1.0 + a for a in AMPS]
+        means[AMPS.index(2.0)] = 1.0 + 2.0 * 0.9
+        means[AMPS.index(20.0)] = 1.0 + 20.0 * 1.2
+        errors = records.gain_errors_db(AMPS, means)
+        self.assertEqual(sorted(errors), [a for a in AMPS if a > 0])
+        self.assertAlmostEqual(errors[2.0], 20 * math.log10(0.9), places=6)
+        self.assertAlmostEqual(errors[20.0], 20 * math.log10(1.2), places=6)
+        self.assertAlmostEqual(errors[10.0], 0.0, places=9)
+
+    def test_falling_output(self):
+        means = [1.0 - a for a in AMPS]
+        self.assertRaises(records.RecordError, records.gain_errors_db, AMPS, means)
+
     def test_no_reference(self):
         self.assertRaises(records.RecordError, records.lin_errors, [0.0, 2.0, 20.0], [0, 2, 20], 2.0)
 

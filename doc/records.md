@@ -1,10 +1,9 @@
 # Long records of the model
 
-Written by model/records.py (`make records`), not by hand. The model is model/kokphasemax.sv with
-each corner's parameters as the model bench fitted them; every figure below is the model's.
-
-Made by `make records`, whose steps are the model bench and the linearity bench at tt, ss_cold and
-ff_hot (`signoff sim`, folders under build/runs) and then `python3 model/records.py build/runs/model build/runs/linearity/spec/linearity/tt/run.log`.
+Written by `make records`, not by hand: its steps are the model bench and the linearity bench at tt,
+ss_cold and ff_hot (`signoff sim`, folders under build/runs), then
+`python3 model/records.py build/runs/model build/runs/linearity/spec/linearity/tt/run.log`. The model is model/kokphasemax.sv with each corner's
+parameters as the model bench fitted them; every figure below is the model's.
 
 Records: tone amplitudes 0, 0.63, 1.1, 2, 3.6, 6.3, 10 and 20 uA at 100 kHz, each settled 10 us and
 averaged over 4 whole periods (lin_err_db over 2 to 20 uA, lin30_err_db over 0.63 to 20 uA, both
