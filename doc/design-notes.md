@@ -428,6 +428,18 @@ judged figures read the currents that really enter the core, so the rows moved l
 extracted core at tt after the change (`signoff sim ... --corner tt`): stability 53.1 deg worst of six
 points, handover 177 and 320 ns, bandwidth 48.8 MHz, min-mode error 0.081 uA.
 
+## Bench measures that lost their plot
+
+Seen: gm_window bench, tt: `points_word + 1 invalid` over and over, no figure; negative bench, tt:
+`peak_x ... invalid`, no limiter figure.
+
+Cause: points.ctl kept its job counter as a vector and switched to $points_plot inside the loop, where
+the counter did not exist. peak.ctl, included after points.ctl, took the current plot as its own, and
+points.ctl had left the sweep's plot current.
+
+Fix: points.ctl switches plot once, before its loop, and a case in tests/cases (points_known) now leaves
+another plot current before the measure runs. The benches set $peak_plot themselves.
+
 # The model and its bench
 
 ## Device currents lost after reset in the model bench
@@ -452,6 +464,14 @@ at 0 and 90 deg only, where no diagonal input ever wins.
 Fix: the fits run at 0, 45, 90 and 135 deg, so every input wins in one of them, and each input's line is
 fitted through the points where its drive is the largest. Model bench with the extracted core: agree_ua
 0.075, 0.141 and 0.095 uA at tt, ss_cold and ff_hot.
+
+## The model bench's drive in the wrong unit
+
+Seen: model bench, tt, first run: v_i of -2.96e5 V at the sweep's end, every current saturated.
+
+Cause: the amplitude, carried as volts at 1 V a uA, was divided by the drive's gm in A/V, not in uA/V.
+
+Fix: the drive divides by 84.45 (uA/V); v_i now spans -+0.296 V over -+25 uA.
 
 ## A corner width that the DC sweeps cannot see
 
