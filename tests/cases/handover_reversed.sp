@@ -3,6 +3,8 @@
 * expect: handover_ns = -1039.5 +- 0.2%
 * expect: dip_pct = 5.411 +- 0.2%
 * expect: tie_dip_ua = 0.6 +- 0.001
+* The lost charge is (0.1 - 0.6) uA times 50 ns sqrt(pi): -0.04431 pC.
+* expect: handover_pc = -0.04431 +- 0.2%
 VX x 0 0
 R1 x 0 1k
 .control
@@ -20,6 +22,10 @@ foreach ts 1 100
   let ho_from = 0.3e-6 * $ts
   let ho_cross = 0.4e-6 * $ts
   let ho_to = 1.2e-6 * $ts
+  let ho_at = 0.8e-6 * $ts
+  let ho_scale = $ts
+  let ho_vnew = 0.37 + 0.5 * u * 1e6 + 0.42 * ($ts gt 2)
+  let ho_vold = 1.29 - 0.1 * (u * 1e6 - 0.8)
   let ho_rate = 0.481 / $ts
   let ho_level = 1.848
   set handover_runs = ( $handover_runs $curplot )

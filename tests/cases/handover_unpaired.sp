@@ -1,5 +1,6 @@
 * handover_unpaired: the slow run of the pair is missing; the measure must not print a figure
 * expect: fail handover_ns
+* expect: fail handover_pc
 * Inputs a and b cross at 18.48 uA, each
 * moving 4.81 uA/us; the output is the max less a steady 0.05 uA, and less a Gaussian dip of 0.6 uA (fast
 * run) or 0.1 uA (slow run) at the crossing: lag 0.5 / 4.81 us = 103.95 ns, dip 3.247%, tie 0.1 uA
@@ -20,6 +21,10 @@ foreach ts 1
   let ho_from = 0.3e-6 * $ts
   let ho_cross = 0.4e-6 * $ts
   let ho_to = 1.2e-6 * $ts
+  let ho_at = 0.8e-6 * $ts
+  let ho_scale = $ts
+  let ho_vnew = 0.37 + 0.5 * u * 1e6 + 0.42 * ($ts gt 2)
+  let ho_vold = 1.29 - 0.1 * (u * 1e6 - 0.8)
   let ho_rate = 4.81 / $ts
   let ho_level = 18.48
   set handover_runs = ( $handover_runs $curplot )
