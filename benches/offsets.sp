@@ -9,7 +9,7 @@ VPD pd 0 0
 XB vdd 0 nb pd pb nc pc vc1 vb1 kpm_bias
 XGMI vdd 0 vip vin nb pb nc pc pd gnpi gnmi gppi gpmi kpm_gm
 XGMQ vdd 0 vqp vqn nb pb nc pc pd gnpq gnmq gppq gpmq kpm_gm
-XCOMB vdd 0 gnpi gnmi gppi gpmi gnpq gnmq gppq gpmq nc pb o0 o1 o2 o3 o4 o5 o6 o7 kpm_combiner
+XCOMB vdd 0 gnpi gnmi gppi gpmi gnpq gnmq gppq gpmq nc pb pd o0 o1 o2 o3 o4 o5 o6 o7 kpm_combiner
 
 * I/Q pins at the common mode through 1 kohm
 VCM scm 0 {cm}

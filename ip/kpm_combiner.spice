@@ -1,5 +1,5 @@
 * kpm_combiner: phase combiner into the eight core inputs
-.subckt kpm_combiner VDD VSS GNPI GNMI GPPI GPMI GNPQ GNMQ GPPQ GPMQ NC PB IN0 IN1 IN2 IN3 IN4 IN5 IN6 IN7
+.subckt kpm_combiner VDD VSS GNPI GNMI GPPI GPMI GNPQ GNMQ GPPQ GPMQ NC PB PD IN0 IN1 IN2 IN3 IN4 IN5 IN6 IN7
 
 * IN0 = +I
 * The P copies are left uncascoded with L=8, because a winning input leaves them only about 0.28 V
@@ -63,6 +63,18 @@ XPS4 IN4 PB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 nf=1 ad=1.16 as=1.16 pd=8.5
 XPS5 IN5 PB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPS6 IN6 PB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPS7 IN7 PB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* core inputs parked in power-down
+* Left floating, the inputs charge to VDD through the core's limiters and the M2 followers then drive
+* v_a, so Ma and the eight M1 draw over a milliampere.
+XPK0 IN0 PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPK1 IN1 PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPK2 IN2 PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPK3 IN3 PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPK4 IN4 PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPK5 IN5 PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPK6 IN6 PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPK7 IN7 PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * wire load until drawn
 CW0 IN0 VSS 10f

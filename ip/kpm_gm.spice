@@ -44,11 +44,12 @@ XM13 GPP NC NCP VSS sky130_fd_pr__nfet_01v8 W=76.5 L=0.5 nf=17 ad=11.745 as=11.7
 XM14 NCM GNM VSS VSS sky130_fd_pr__nfet_01v8 W=76.5 L=12 nf=17 ad=11.745 as=11.745 pd=86.22 ps=86.22
 XM15 GPM NC NCM VSS sky130_fd_pr__nfet_01v8 W=76.5 L=0.5 nf=17 ad=11.745 as=11.745 pd=86.22 ps=86.22
 
-* P diode cascode gate
+* P diode cascode gate, switched off in power-down
 * The cascode holds the P diode at about the V_SD of the uncascoded combiner copies it drives. X is fed
 * through a resistor so that it climbs at ff_hot, where the cascode needs room, and falls at ss_cold,
 * where the diode needs it.
-XR22 VDD X VSS sky130_fd_pr__res_high_po w=0.35 l=44
+XR22 XT X VSS sky130_fd_pr__res_high_po w=0.35 l=44
+XM71 XT PD VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM23 X X XS VSS sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=2 ad=1.74 as=1.74 pd=13.74 ps=13.74
 XM24 XS XS VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=2 ad=1.74 as=1.74 pd=13.74 ps=13.74
 XM25 PK PK X VDD sky130_fd_pr__pfet_01v8 W=32 L=0.5 nf=4 ad=6.96 as=6.96 pd=49.74 ps=49.74

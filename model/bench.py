@@ -31,7 +31,7 @@ VPD pd 0 0
 XBIAS vdd 0 iref pd pb nc pc vc1 vb1 kpm_bias
 XGMI vdd 0 vip vin iref pb nc pc pd gnpi gnmi gppi gpmi kpm_gm
 XGMQ vdd 0 vqp vqn iref pb nc pc pd gnpq gnmq gppq gpmq kpm_gm
-XCOMB vdd 0 gnpi gnmi gppi gpmi gnpq gnmq gppq gpmq nc pb c0 c1 c2 c3 c4 c5 c6 c7 kpm_combiner
+XCOMB vdd 0 gnpi gnmi gppi gpmi gnpq gnmq gppq gpmq nc pb pd c0 c1 c2 c3 c4 c5 c6 c7 kpm_combiner
 VA0 c0 in0 0
 VA1 c1 in1 0
 VA2 c2 in2 0
