@@ -25,16 +25,18 @@ typical: tools gds
 test: tools
 	@bash tests/run
 
-# every configuration in signoff/, whole
+# every configuration in signoff/, whole, each with its time
 signoff: tools gds
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	  start=$$(date +%s); \
 	  signoff run $$config || exit 1; \
+	  echo "time: $$config took $$(( $$(date +%s) - start )) s"; \
 	done
 
 # each block's shortest bench at the crossings of the specification's ranges, outside CI; every bench's
 # printout, misses too, is kept in build/crossings/BENCH.log for doc/crossings.md
 CROSSINGS := ss_cold,ff_hot_low,fs_hot_low,sf_hot_low,ss_cold_low_rc,ff_hot_high_rc
-CROSSING_BENCHES := gm_window offsets stability outmirror startup
+CROSSING_BENCHES := static negative tone settling gm_window offsets stability outmirror startup pd handover
 crossings: tools gds
 	@mkdir -p build/crossings
 	@status=0; \

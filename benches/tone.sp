@@ -21,9 +21,9 @@ let ripple_sig = v(out)
 set ripple_ped_from = 8.75u
 set ripple_ped_to = 10u
 
-* three ripple periods after 10 us of settling
-* The window starts on a ripple peak boundary.
-set ripple_window_from = 21.25u
+* one tone period, eight ripple periods, after 5 us of settling
+* Each input wins one ripple period of the eight, so a path's gain or offset error is seen once.
+set ripple_window_from = 15u
 set ripple_window_to = 25u
 
 * supply power with IREF, tone on

@@ -1,6 +1,7 @@
 """bench.py: the model bench. At this corner it simulates the chain's blocks with ammeters between them,
 fits the model's parameters to each block, replays the static sweep in the model (Icarus) and prints how
-far the model is from the transistors (agree_ua) and every fitted parameter. Run by signoff as a command
+far the model is from the transistors (agree_ua) and every fitted parameter. With the argument mirror it
+fits only the out mirror's gain and pedestal, from the out mirror alone. Run by signoff as a command
 bench: $SIGNOFF_HEADER and $SIGNOFF_NETLIST are included by its decks, which run in $SIGNOFF_DIR.
 Exits non-zero when a simulation, a fit or the model run fails.
 """
@@ -100,7 +101,52 @@ let f = real(frequency)
 wrdata {path} f h
 """
 
+MIRROR_DECK = """* model bench, out mirror alone: node A sunk by a cascoded NMOS copy, as the core's Mc does
+.include {header}
+.include {netlist}
+VDD vdd 0 {{vdd}}
+IREF vdd iref 10u
+VPD pd 0 0
+XBIAS vdd 0 iref pd pb nc pc vc1 vb1 kpm_bias
+ISET vdd nset 10u
+XS1 nsb nset 0 0 sky130_fd_pr__nfet_01v8 W=24 L=0.5 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9
+XS2 nset vc1 nsb 0 sky130_fd_pr__nfet_01v8 W=24 L=0.5 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9
+XS3 nsc nset 0 0 sky130_fd_pr__nfet_01v8 W=24 L=0.5 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9
+XS4 ac vc1 nsc 0 sky130_fd_pr__nfet_01v8 W=24 L=0.5 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9
+VAA am ac 0
+XOUT vdd 0 am iref pd out kpm_outmirror
+CL out 0 1p
+.save i(vaa) @r.xout.xrl.rbody[i]
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+dc iset {amps}
+let i_a = i(vaa) * 1e6
+let i_out = @r.xout.xrl.rbody[i] * 1e6
+wrdata {path} i_a i_out
+.endc
+.end
+"""
+MIRROR_AMPS = "1u 25u 1u"
+
 COLUMNS = ["v_i", "v_q", "x_i", "x_q"] + [f"in_{k}" for k in range(8)] + ["i_a", "i_out", "v_out"]
+
+
+def run_deck(work, name, deck):
+    """Runs one deck in work; raises FitError when ngspice fails or reports an error."""
+    deck_path = os.path.join(work, f"{name}.sp")
+    with open(deck_path, "w") as f:
+        f.write(deck)
+    log_path = os.path.join(work, f"{name}.log")
+    with open(log_path, "w") as log:
+        status = subprocess.run(["ngspice", "-b", deck_path], stdout=log, stderr=subprocess.STDOUT,
+                                cwd=work, timeout=1800).returncode
+    with open(log_path) as log:
+        errors = [l.strip() for l in log if "Error" in l or "error:" in l]
+    if status != 0 or errors:
+        raise fit.FitError(f"ngspice: exit {status}; {errors[:3]} (see {log_path})")
 
 
 def simulate(work):
@@ -119,17 +165,7 @@ def simulate(work):
     runs.append(AC.format(path=ac_path))
     deck = DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
                        gm0=f"{GM0:g}", runs="".join(runs))
-    deck_path = os.path.join(work, "model_blocks.sp")
-    with open(deck_path, "w") as f:
-        f.write(deck)
-    log_path = os.path.join(work, "model_blocks.log")
-    with open(log_path, "w") as log:
-        status = subprocess.run(["ngspice", "-b", deck_path], stdout=log, stderr=subprocess.STDOUT,
-                                cwd=work, timeout=1800).returncode
-    with open(log_path) as log:
-        errors = [l.strip() for l in log if "Error" in l or "error:" in l]
-    if status != 0 or errors:
-        raise fit.FitError(f"ngspice: exit {status}; {errors[:3]} (see {log_path})")
+    run_deck(work, "model_blocks", deck)
     fits = [fit.read_columns(p, COLUMNS) for p in fit_paths]
     sweeps = [fit.read_columns(p, COLUMNS) for p in sweep_paths]
     ac = fit.read_columns(ac_path, ["f", "h"])
@@ -195,8 +231,30 @@ def replay(p, sweeps, work):
     return model[:count], model[count:]
 
 
+def main_mirror(work):
+    """The out mirror's gain and pedestal alone, the two model parameters its block sets."""
+    path = os.path.join(work, "mirror.txt")
+    deck = MIRROR_DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
+                              amps=MIRROR_AMPS, path=path)
+    try:
+        run_deck(work, "model_mirror", deck)
+        run = fit.read_columns(path, ["i_a", "i_out"])
+        gain, pedestal = fit.mirror(run["i_a"], run["i_out"])
+    except (fit.FitError, KeyError, subprocess.TimeoutExpired) as e:
+        print(f"model mirror bench failed: {e}")
+        return 1
+    print(f"mirror_gain = {gain:.6g}")
+    print(f"pedestal_ua = {pedestal:.6g}")
+    return 0
+
+
 def main():
     work = os.environ.get("SIGNOFF_DIR", ".")
+    if sys.argv[1:] == ["mirror"]:
+        return main_mirror(work)
+    if sys.argv[1:]:
+        print(f"model bench: unknown arguments {sys.argv[1:]}")
+        return 2
     try:
         fits, sweeps, ac = simulate(work)
         p = parameters(fits, ac)
