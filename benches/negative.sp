@@ -8,27 +8,15 @@ CL out 0 1p
 * node A standing sink
 XSINK ina nb 0 asink
 
-* sweep source
-.param sel=0 other=-20
-VX vx 0 0
-
-* swept input, the others at the level other
-.param e0 = {sel == 0 ? 1 : 0}
-BC0 c0 0 V = e0 * v(vx) + (1 - e0) * other
-.param e1 = {sel == 1 ? 1 : 0}
-BC1 c1 0 V = e1 * v(vx) + (1 - e1) * other
-.param e2 = {sel == 2 ? 1 : 0}
-BC2 c2 0 V = e2 * v(vx) + (1 - e2) * other
-.param e3 = {sel == 3 ? 1 : 0}
-BC3 c3 0 V = e3 * v(vx) + (1 - e3) * other
-.param e4 = {sel == 4 ? 1 : 0}
-BC4 c4 0 V = e4 * v(vx) + (1 - e4) * other
-.param e5 = {sel == 5 ? 1 : 0}
-BC5 c5 0 V = e5 * v(vx) + (1 - e5) * other
-.param e6 = {sel == 6 ? 1 : 0}
-BC6 c6 0 V = e6 * v(vx) + (1 - e6) * other
-.param e7 = {sel == 7 ? 1 : 0}
-BC7 c7 0 V = e7 * v(vx) + (1 - e7) * other
+* input currents in uA, ramped by the control block
+VC0 c0 0 PWL(0 -20 1 -20)
+VC1 c1 0 PWL(0 -20 1 -20)
+VC2 c2 0 PWL(0 -20 1 -20)
+VC3 c3 0 PWL(0 -20 1 -20)
+VC4 c4 0 PWL(0 -20 1 -20)
+VC5 c5 0 PWL(0 -20 1 -20)
+VC6 c6 0 PWL(0 -20 1 -20)
+VC7 c7 0 PWL(0 -20 1 -20)
 
 * limiter sense
 * A copy of one M4 and its cascode reads the standing limiter current, because the drawn core's own
@@ -38,18 +26,59 @@ BSG sg 0 V = v(xcore.vcm)
 XS4 s4 sg vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.6 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 XS4C s4c 0 s4 vdd sky130_fd_pr__pfet_01v8 W=4 L=0.3 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 VS4 s4c 0 0.5
-.save all
+
+* what the measures read
+.save v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(in0) v(in1)
+.save i(va0) i(va1) i(va2) i(va3) i(va4) i(va5) i(va6) i(va7) i(vao) i(vs4)
+
+* Newton tolerance
+* The error judged is about a thousandth of the input current, as large as the default reltol, and at 1e-3
+* a transient step near a tie settles a few nA away from the operating point.
+.option reltol=1e-4
 
 .control
 set num_threads=1
 set maxerr_figure = neg_err_ua
 set maxerr_runs = ( )
-let k = 0
-while k < 8
-  alterparam sel = $&k
-  alterparam other = -20
-  reset
-  dc vx -20 20 0.5
+set maxerr_ramp = ( )
+set maxerr_ramp_figure = neg_ramp_err_ua
+
+* sweep as a slow ramp, with a corner on every point
+* The kit runs ngspice in HSPICE compatibility mode, where a dc sweep solves each point from a cold start,
+* and on the extracted core every cold start needs gmin stepping. A transient goes on from the last
+* solution instead. Input 0 is ramped again at half the speed to show the ramp's own error. The held
+* inputs get a flat line with no corners, so both speeds take the same steps.
+let ramp_time = 10m
+
+* PWL pairs in one vector, times at even places and uA at odd ones
+let ramp_points = 81
+let ramp_index = vector(2 * ramp_points)
+let ramp_point = floor(ramp_index / 2)
+let ramp_is_value = ramp_index - 2 * ramp_point
+let ramp_times = (1 - ramp_is_value) * ramp_point * ramp_time / (ramp_points - 1)
+let ramp_sweep = ramp_times + ramp_is_value * (0.5 * ramp_point - 20)
+let ramp_slow = 2 * ramp_times + ramp_is_value * (0.5 * ramp_point - 20)
+let ramp_flat = ramp_point[0, 3] * (1 - ramp_is_value[0, 3])
+let ramp_hold = ramp_flat - ramp_is_value[0, 3] * 20
+let ramp_step = ramp_time / (ramp_points - 1)
+let ramp_slow_time = 2 * ramp_time
+let ramp_slow_step = 2 * ramp_step
+
+* input 0 runs once more at the end, at half the speed
+set run = 0
+foreach input 0 1 2 3 4 5 6 7 0
+  let run_next = $run + 1
+  set run = $&run_next
+  foreach other 0 1 2 3 4 5 6 7
+    alter vc$other pwl = ramp_hold
+  end
+  if $run < 9
+    alter vc$input pwl = ramp_sweep
+    tran $&ramp_step $&ramp_time
+  else
+    alter vc$input pwl = ramp_slow
+    tran $&ramp_slow_step $&ramp_slow_time
+  end
 
   * core currents, the tie at -FS excluded
   let maxerr_in0 = i(va0)
@@ -61,26 +90,35 @@ while k < 8
   let maxerr_in6 = i(va6)
   let maxerr_in7 = i(va7)
   let maxerr_out = i(vao)
-  let maxerr_keep = abs(v(vx) + 20) ge 1
-  set maxerr_runs = ( $maxerr_runs $curplot )
+  let maxerr_keep = abs(v(c$input) + 20) ge 1
+  set run_plot = $curplot
+  if $run < 9
+    set maxerr_runs = ( $maxerr_runs $run_plot )
+  end
+
+  * both runs of input 0 on the sweep points, for the ramp's error
+  if $input = 0
+    linearize maxerr_in0 maxerr_in1 maxerr_in2 maxerr_in3 maxerr_in4 maxerr_in5 maxerr_in6 maxerr_in7 maxerr_out maxerr_keep
+    set maxerr_ramp = ( $maxerr_ramp $curplot )
+    setplot $run_plot
+  end
 
   * winner node and the highest loser in min mode, input 0 at -10 uA
-  if k = 0
-    let points_x = v(vx)
+  if $run = 1
+    let points_x = v(c0)
     let points_neg_vwin = v(in0)
     let points_neg_gap_mv = (v(in0) - v(in1)) * 1e3
-    set points_plot = $curplot
+    set points_plot = $run_plot
     set points_jobs = ( at neg_vwin -10 - at neg_gap_mv -10 - )
   end
-  let k = k + 1
 end
 
 * limiter current in max mode, input 0 at 2 and 20 uA, the others at zero
-alterparam sel = 0
-alterparam other = 0
-reset
-dc vx 2 20 18
-let peak_x = v(vx)
+foreach other 1 2 3 4 5 6 7
+  alter vc$other pwl = ramp_flat
+end
+dc vc0 2 20 18
+let peak_x = v(c0)
 let m4_ua = i(vs4) * 1e6
 set peak_vectors = ( m4_ua )
 set peak_from = 2

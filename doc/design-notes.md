@@ -440,6 +440,26 @@ points.ctl had left the sweep's plot current.
 Fix: points.ctl switches plot once, before its loop, and a case in tests/cases (points_known) now leaves
 another plot current before the measure runs. The benches set $peak_plot themselves.
 
+## Every point of the static and negative sweeps took gmin stepping
+
+Seen: static and negative benches, tt, extracted core: all 648 DC points of each sweep went through gmin
+stepping (650 in negative with the two limiter points), and the runs took 1024 s and 632 s.
+
+Cause: signoff runs ngspice with `ngbehavior=hsa` for the kit, and in HSPICE compatibility mode ngspice 45
+solves each point of a dc sweep as a new operating point from a cold start instead of going on from the
+last point. A cold start of the extracted core does not converge by Newton alone, even with itl1 at 1000,
+so each point fell back to gmin stepping. The same sweep without the compatibility mode needs it at its
+first point only, with or without `.save all`, but signoff sets the mode for every run on the kit, and
+without it the models read differently (v_clamp 0.625 V against 0.632 V).
+
+Fix: both benches ramp the swept input in a transient, 10 ms an input with a PWL corner on every 0.5 uA
+point, so each point starts from the last one, and they save only what the measures read. Only the
+transients' operating points take gmin stepping (9 in static, 11 in negative with the limiter's two DC
+points). Input 0 runs again at half the speed, and maxerr.ctl prints twice the change as the ramp's own
+error (ramp_err_ua 0.011 nA, neg_ramp_err_ua 0.15 nA at tt). reltol is 1e-4 in both benches, because at
+1e-3 the transient settled 2.4 nA off near the min-mode tie (neg_err_ua 0.0788 against 0.0813 uA from the
+DC sweep). Both now run in under 50 s at tt, and every figure is within 0.2 % of the DC sweep's.
+
 # The model and its bench
 
 ## Device currents lost after reset in the model bench
