@@ -2,7 +2,10 @@
 .include $ROOT/benches/chain.inc
 
 * tone steps, no DC on I
-.param tseg=17.5u
+* The phase restarts every 1.75 tone periods, 17.5 us at 100 kHz. The windows hold whole ripple periods
+* for a tone of 100 kHz or a quarter of it, so the bench can run at 25 kHz (--at ftone=25k) to split the
+* small-amplitude error into its static and dynamic parts.
+.param tseg={1.75/ftone}
 VPD pd 0 0
 VDCI dci 0 0
 * amplitudes 0, 0.63, 1.1, 2, 3.6, 6.3, 10, 20 uA, 17.5 us each, 10 ns edges

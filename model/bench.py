@@ -19,8 +19,12 @@ GM0 = 84.45   # uA/V: the drive's scale, amplitude A uA -> A / GM0 volts across 
 FIT_PHASES = [0.0, 45.0, 90.0, 135.0]
 # the static sweep, between the fit's phases: each of three places in an octant, in two of its copies
 SWEEP_PHASES = [11.25, 22.5, 33.75, 123.75, 202.5, 281.25]
-FIT_AMPS = "-25 25 2"         # uA, DC sweeps
+FIT_AMPS = "-25 25 2"         # uA, first, last and step of the slow ramps
 SWEEP_AMPS = "0 20 2"
+# The kit runs ngspice in HSPICE compatibility mode, where each point of a dc sweep starts cold and needs
+# gmin stepping on the extracted core, so each sweep is a transient ramp with a corner on every point,
+# each point held DWELL seconds and read at its corner.
+DWELL = 125e-6
 
 DECK = """* model bench: the chain's blocks, ammeters at the core's inputs and at node A
 .include {header}
@@ -52,7 +56,7 @@ CL out 0 1p
 
 * drive: amplitude v(amp) uA (1 V = 1 uA) at phase phi, over the drive's scale gm0 in uA/V, each pin
 * through 1 kohm; AC on the amplitude
-VAMP amp 0 DC 0 AC 1
+VAMP amp 0 DC 0 AC 1 PWL(0 0 1 0)
 BIP sip 0 V = cm + 0.5 * v(amp) * cos(phi * pi / 180) / {gm0}
 BIN sin 0 V = cm - 0.5 * v(amp) * cos(phi * pi / 180) / {gm0}
 BQP sqp 0 V = cm + 0.5 * v(amp) * sin(phi * pi / 180) / {gm0}
@@ -73,7 +77,12 @@ set wr_vecnames
 
 RUN = """alterparam phi = {phi}
 reset
-dc vamp {amps}
+let ramp_index = vector(2 * {count})
+let ramp_point = floor(ramp_index / 2)
+let ramp_is_value = ramp_index - 2 * ramp_point
+let ramp_pwl = (1 - ramp_is_value) * ramp_point * {dwell} + ramp_is_value * ({start} + {step} * ramp_point)
+alter vamp pwl = ramp_pwl
+tran {dwell} {stop}
 let v_i = v(vip) - v(vin)
 let v_q = v(vqp) - v(vqn)
 let x_i = (@m.xgmi.xm8.msky130_fd_pr__nfet_01v8[id] - @m.xgmi.xm10.msky130_fd_pr__nfet_01v8[id]) * 1e6
@@ -89,6 +98,7 @@ let in_7 = i(va7) * 1e6
 let i_a = i(vaa) * 1e6
 let i_out = @r.xout.xrl.rbody[i] * 1e6
 let v_out = v(out)
+linearize v_i v_q x_i x_q in_0 in_1 in_2 in_3 in_4 in_5 in_6 in_7 i_a i_out v_out
 wrdata {path} v_i v_q x_i x_q in_0 in_1 in_2 in_3 in_4 in_5 in_6 in_7 i_a i_out v_out
 """
 
@@ -149,17 +159,25 @@ def run_deck(work, name, deck):
         raise fit.FitError(f"ngspice: exit {status}; {errors[:3]} (see {log_path})")
 
 
+def ramp(phi, amps, path):
+    """One phase's run: the amplitude ramped through the points of amps, "first last step"."""
+    first, last, step = (float(a) for a in amps.split())
+    count = int(round((last - first) / step)) + 1
+    return RUN.format(phi=phi, start=f"{first:g}", step=f"{step:g}", count=count, dwell=f"{DWELL:g}",
+                      stop=f"{DWELL * (count - 1):g}", path=path)
+
+
 def simulate(work):
     """The block simulations of this corner; returns the fit runs, the sweep runs and the AC run."""
     runs = []
     fit_paths, sweep_paths = [], []
     for phi in FIT_PHASES:
         path = os.path.join(work, f"fit_{phi:g}.txt")
-        runs.append(RUN.format(phi=phi, amps=FIT_AMPS, path=path))
+        runs.append(ramp(phi, FIT_AMPS, path))
         fit_paths.append(path)
     for phi in SWEEP_PHASES:
         path = os.path.join(work, f"sweep_{phi:g}.txt")
-        runs.append(RUN.format(phi=phi, amps=SWEEP_AMPS, path=path))
+        runs.append(ramp(phi, SWEEP_AMPS, path))
         sweep_paths.append(path)
     ac_path = os.path.join(work, "ac.txt")
     runs.append(AC.format(path=ac_path))
