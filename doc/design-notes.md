@@ -515,3 +515,67 @@ and a new winner has less to climb. Linearity bench at tt, max core as its schem
 (`signoff sim ... --schematic`, in a copy of the project): 1.51 dB against 1.48 dB without the change, so
 the clamp's extra capacitance cancels what it saves. Not adopted; the row stays a stretch row with its best
 figure, 1.41 dB at ss_cold and 1.54 dB at tt.
+
+# Margins, the hand-over charge and power-down
+
+## The chain drew 1.7 mA in power-down
+
+Seen: pd bench (the whole chain taken into power-down from operation, supply current read 14 to 19 us
+after PD rises), tt, extracted core: 1761 uA beyond IREF. The core's inputs sat at 1.75 V, v_a at 1.0 V.
+
+Cause: in power-down the combiner's copies are off and the core has no PD pin, so its input nodes float.
+The limiters M4 leak into them until they reach VDD, and the M2 followers then drive v_a high, so Ma and
+the eight M1 conduct hard. The transconductors' cascode-gate branch (XR22 into XM23 and XM24, 8.9 uA
+each at tt) had no switch either. A shorter run reads less, since the inputs take microseconds to charge:
+the earlier figure of 47 uA came from such a run.
+
+Fix: kpm_combiner takes PD and parks each core input at VSS with a minimum NMOS, so M2 stays off and v_a
+falls. kpm_gm feeds XR22 through a PMOS switch on PD. pd_ua is 0.10, 0.08 and 0.63 uA at tt, ss_cold and
+ff_hot (row pd_current, 1 uA); start-up stays 1429, 1529 and 1367 ns. The core's own inner nodes (v_a,
+S5, VCM, VR, RP) are not parked on a rail, because the drawn core has no PD pin; once its inputs are held
+low they carry no current.
+
+## The model bench paid a cold start at every DC point
+
+Seen: model bench, tt: 165 of its 170 DC points went through gmin stepping and the bench took 9.5 minutes,
+the longest run of CI. The cause is the one found for the static and negative sweeps above.
+
+Fix: each of its ten sweeps is a transient ramp of the amplitude with a corner on every point, held
+125 us a point, and the runs are read back on the points (linearize). 52 s at tt; agree_ua 0.0730 against
+0.0747 uA from the DC sweeps, every fitted parameter within 0.2% of its DC value.
+
+## Supply power above the margin: three attempts
+
+Seen: tone bench, tt, extracted core: 1.366 mW against the power_margin row's 1.25 mW (the limit over 1.2).
+About 136 uA of the 759 uA go through the seven losers' clamps, which feed the M1 copies of the winner's
+current (7 x 0.97 A at a 20 uA tone), 60 uA is IB2, and about 240 uA is the transconductors' class-A
+current.
+
+Attempts, each in a copy of the project, tone bench at tt (max core as its schematic in 2 and 3):
+1. The transconductors' cascode-gate branch at half its current (XR22 twice as long): 1.351 mW, but
+   gm_window falls to 37.2 mV at ff_hot (row 50 mV), as X no longer climbs far enough there.
+2. IB2 halved to 30 uA: 1.314 mW, ripple 11.03%, but the limiters are bounded at IB2/2 = 15 uA, so the
+   minimum loop has no gain left at -20 uA (loop gain -42.9 dB) at every corner.
+3. IB2 at 40 uA with the VCM diode at 15 um, so the bound stays at 26.7 uA: 1.331 mW, ripple 11.02%,
+   stability 55.3 deg least at tt.
+
+Not adopted, since none reaches the row and attempt 3 moves drawn core devices for 2.5% of power. The row
+stays open with its best figure, 1.314 mW (attempt 2, which breaks min mode), or 1.331 mW keeping every
+row run. Reaching 1.25 mW needs the losers' clamp current or the class-A current cut, both set by the
+architecture. Lowering the transconductor's tail to 35 uA on top of attempt 3 raised power to 1.496 mW,
+because the loads are fixed and the rest went into the buses' standing current.
+
+## Settling above the margin: three attempts
+
+Seen: settling bench, tt: 867.5 ns against the settling_margin row's 830 ns (903 ns at ff_hot). The bus
+poles at the trough of a 20 uA step set it: gm_window reads the bus bandwidth at 0.27 MHz there at tt.
+
+Attempts, each in a copy of the project, max core as its schematic (baseline on the same view: 867.5 ns,
+linearity_mismatch 0.555 to 0.939 dB over 10 samples at tt):
+1. The NMOS unit devices (N bus diodes, N to P copies, the combiner's N copies and the detectors that
+   sense a unit) at L=8 instead of 12: 742.5 ns at tt, but the worst core-input offset of 10 samples rises
+   from 0.264 to 0.308 uA and linearity_mismatch to 0.535 to 0.992 dB, at its limit.
+2. The same at L=10: 797.5, 787.5 and 827.5 ns at tt, ss_cold and ff_hot; offsets 0.172 to 0.288 uA;
+   linearity_mismatch 0.546 to 0.961 dB.
+3. The transconductor loads at 18 fingers instead of 16, so the buses stand at about 20 uA: 772.5 ns and
+   ripple 10.58% at tt, but 1.520 mW of supply power (limit 1.5 mW) and gm_window 46.7 mV.
