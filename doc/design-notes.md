@@ -579,3 +579,7 @@ linearity_mismatch 0.555 to 0.939 dB over 10 samples at tt):
    linearity_mismatch 0.546 to 0.961 dB.
 3. The transconductor loads at 18 fingers instead of 16, so the buses stand at about 20 uA: 772.5 ns and
    ripple 10.58% at tt, but 1.520 mW of supply power (limit 1.5 mW) and gm_window 46.7 mV.
+
+Not adopted. Attempt 2 meets the row at the three sign-off corners, but it takes a third of the binding
+linearity_mismatch row's remaining margin on the same view and worsens the offsets that stand open, for
+a margin row. The row stays open with attempt 2 as its best figure, 827.5 ns at ff_hot.
