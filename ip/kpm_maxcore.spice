@@ -1,10 +1,17 @@
 * kpm_maxcore: class-AB current max of eight inputs, after Karbkaew et al., section 2.2
 
-.subckt kpm_maxcell VDD VSS IN VA VB1 VC1 VCM S5
+.subckt kpm_maxcell VDD VSS IN VA VB1 VC1 VCM S5 VRF
 
 * M1 and cascode
 XM1 D1 VA VSS VSS sky130_fd_pr__nfet_01v8 W=24 L=0.5 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9
-XM1C IN VC1 D1 VSS sky130_fd_pr__nfet_01v8 W=24 L=0.5 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9
+XM1C X VC1 D1 VSS sky130_fd_pr__nfet_01v8 W=24 L=0.5 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9
+
+* M6 and M7 steer the M1 current
+* A loser's M1 current comes from VDD through M7 rather than out of its node, so the node stays a few
+* n U_T below the winner instead of falling onto the M3 clamp. M6 is kept narrow, so its V_GS grows with
+* the current about as much as the M5 selector's does and the steering follows the amplitude.
+XM6 IN IN X X sky130_fd_pr__nfet_01v8 W=6 L=0.5 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+XM7 VDD VRF X X sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 
 * M2 follower, shared well on VA
 XM2 VDD IN VA VA sky130_fd_pr__nfet_01v8 W=64 L=0.5 nf=32 ad=9.28 as=9.57 pd=73.28 ps=75.57
@@ -27,14 +34,14 @@ XM5 VDD IN S5 S5 sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=4 ad=2.32 as=3.48 pd=17.1
 .subckt kpm_maxcore VDD VSS IN0 IN1 IN2 IN3 IN4 IN5 IN6 IN7 VB1 VC1 NB OUTA
 
 * one cell per input
-XC0 VDD VSS IN0 VA VB1 VC1 VCM S5 kpm_maxcell
-XC1 VDD VSS IN1 VA VB1 VC1 VCM S5 kpm_maxcell
-XC2 VDD VSS IN2 VA VB1 VC1 VCM S5 kpm_maxcell
-XC3 VDD VSS IN3 VA VB1 VC1 VCM S5 kpm_maxcell
-XC4 VDD VSS IN4 VA VB1 VC1 VCM S5 kpm_maxcell
-XC5 VDD VSS IN5 VA VB1 VC1 VCM S5 kpm_maxcell
-XC6 VDD VSS IN6 VA VB1 VC1 VCM S5 kpm_maxcell
-XC7 VDD VSS IN7 VA VB1 VC1 VCM S5 kpm_maxcell
+XC0 VDD VSS IN0 VA VB1 VC1 VCM S5 VRF kpm_maxcell
+XC1 VDD VSS IN1 VA VB1 VC1 VCM S5 VRF kpm_maxcell
+XC2 VDD VSS IN2 VA VB1 VC1 VCM S5 VRF kpm_maxcell
+XC3 VDD VSS IN3 VA VB1 VC1 VCM S5 VRF kpm_maxcell
+XC4 VDD VSS IN4 VA VB1 VC1 VCM S5 VRF kpm_maxcell
+XC5 VDD VSS IN5 VA VB1 VC1 VCM S5 VRF kpm_maxcell
+XC6 VDD VSS IN6 VA VB1 VC1 VCM S5 VRF kpm_maxcell
+XC7 VDD VSS IN7 VA VB1 VC1 VCM S5 VRF kpm_maxcell
 
 * Ma diode, two M1 units
 XMA0 VA VA VSS VSS sky130_fd_pr__nfet_01v8 W=24 L=0.5 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9
@@ -70,6 +77,16 @@ XRA RA RA VSS VSS sky130_fd_pr__nfet_01v8 W=32 L=0.5 nf=16 ad=4.64 as=5.22 pd=36
 * VR is fed with well under 0.1 uA, so without this capacitor the gate-source capacitance of M5R
 * drags it along with S5 and costs the minimum loop phase margin.
 XCR VSS VR VSS VSS sky130_fd_pr__nfet_01v8 W=6 L=10 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* VRF, steering level from S5
+* MF runs far below threshold, a replica of an M7 near its edge of conduction, so VRF tracks the corner and
+* the temperature like the M7 gates do. Its current is a copy of the M1 current, which lowers VRF at an
+* 8-way tie at small amplitudes and raises it for a hand-over at 20 uA. Its gate capacitance to S5 lets
+* VRF follow the selector.
+XFC FD VA VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XFD FD FD VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=2 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XFS VRF FD VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=2 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMF VRF VRF S5 S5 sky130_fd_pr__nfet_01v8 W=128 L=0.5 nf=32 ad=18.56 as=19.72 pd=137.28 ps=145.86
 
 * VB1 decoupling
 * The clamps follow VB1, which is fed with about 0.1 uA. Left at high impedance, it lets the min-mode

@@ -134,6 +134,8 @@ def m5_rows():
     for index, (a, b) in enumerate(pairs):
         between = [reference] if index in (0, len(pairs) - 1) else []
         row += ["tap", [("dummy", 1), (f"M5_{a}", share(f"M5_{a}", 2))] + between + [(f"M5_{b}", share(f"M5_{b}", 2)), ("dummy", 1)]]
+    # the VRF diode MF, half in each row, past the last pair
+    row += ["tap", [("dummy", 1), ("MF", share("MF", 2)), ("dummy", 1)]]
     return [row + ["tap"]] * 2
 
 
@@ -208,13 +210,18 @@ def floorplan():
     mirror = [[part] for part in pieces("IB2", 4)]
     bias = tapped(mirror[:2] + [[whole("TN")]] + mirror[2:], 1)
     bias += tapped([[whole("RB"), whole("RA")]])[1:]
+    bias += tapped([[whole("FC")]])[1:]
     rows = [("sub", False, [bias])]
     rows.append(("sub", True, [tapped([[whole("CR")], [whole("CB")]])]))
     for i, row in enumerate(m1_rows()):
         rows.append(("sub", i % 2 == 1, [tapped(row, 2)]))
-    rows.append(("nwell", False, [tapped([[whole("TP"), whole("RP")], [whole("RS")]])]))
+    rows.append(("nwell", False, [tapped([[whole("TP"), whole("RP")], [whole("RS")], [whole("FD"), whole("FS")]])]))
     rows.append(("nwell", False, [limiters()]))
     rows.append(("nwell", False, [cascodes()]))
+    # Each cell's steering pair M6, M7 sits in its own well on node X; alternate columns share a row.
+    steering = [["tap", [whole(f"M6_{k}")], [whole(f"M7_{k}")]] for k in COLUMNS]
+    rows.append(("iso", False, [item for hole in steering[::2] for item in ("well", hole)] + ["well"]))
+    rows.append(("iso", False, [item for hole in steering[1::2] for item in ("well", hole)] + ["well"]))
     m2 = [(f"M2_{k}", share(f"M2_{k}", 4)) for k in COLUMNS]
     for i in range(4):
         rows.append(("iso", i % 2 == 1, [tapped([[part] for part in m2], 1)]))
@@ -451,7 +458,7 @@ def main():
     # columns from the M2 rows
     model = next(row for row in rows if "M2_0" in row.centres)
     columns = {k: sum(model.centres[f"M2_{k}"]) / len(model.centres[f"M2_{k}"]) for k in INPUTS}
-    targets = {f"{prefix}_{k}": x for k, x in columns.items() for prefix in ("M3", "M4", "M4C", "M5")}
+    targets = {f"{prefix}_{k}": x for k, x in columns.items() for prefix in ("M3", "M4", "M4C", "M5", "M6")}
     rows = [Row(well, flipped, holes, targets) for well, flipped, holes in plan]
     bases = [0.0 if set(row.centres) & (set(targets) | set(model.centres)) else snap(max(0.0, (model.width - row.width) / 2))
              for row in rows]
