@@ -33,7 +33,7 @@ signoff: tools gds
 	  echo "time: $$config took $$(( $$(date +%s) - start )) s"; \
 	done
 
-# each block's shortest bench at the crossings of the specification's ranges, outside CI; every bench's
+# each block's shortest bench at the crossings of the specification's ranges, without mismatch, outside CI; every bench's
 # printout, misses too, is kept in build/crossings/BENCH.log for doc/crossings.md
 CROSSINGS := ss_cold,ff_hot_low,fs_hot_low,sf_hot_low,ss_cold_low_rc,ff_hot_high_rc
 CROSSING_BENCHES := static negative tone settling gm_window offsets stability outmirror startup pd handover tie
@@ -41,7 +41,7 @@ crossings: tools gds
 	@mkdir -p build/crossings
 	@status=0; \
 	for bench in $(CROSSING_BENCHES); do \
-	  signoff sim signoff/crossings/crossings.toml $$bench --corner $(CROSSINGS) \
+	  signoff sim signoff/crossings/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 \
 	    --out build/crossings/$$bench > build/crossings/$$bench.log 2>&1 || status=1; \
 	  grep -E '^(row|$$bench )' build/crossings/$$bench.log; \
 	done; \

@@ -544,6 +544,90 @@ Fix: each of its ten sweeps is a transient ramp of the amplitude with a corner o
 125 us a point, and the runs are read back on the points (linearize). 52 s at tt; agree_ua 0.0730 against
 0.0747 uA from the DC sweeps, every fitted parameter within 0.2% of its DC value.
 
+## Hand-over charge: a loser's M1 current steered
+
+Seen: handover bench (20 uA tone slope, fast run minus the run 100 times slower), tt, extracted core:
+0.123 pC lost at a diagonal new winner and 0.122 pC at an axis one, against the handover_charge row's
+0.035 pC. The new winner's node stood at 0.77 V at the crossing at tone speed and at 1.22 V in the slow
+run, with v_win at 1.26 V. The ledger gave 428 fF on a diagonal input (103 fF of P copies, 73 fF of N
+copies, 10 fF of wire, 241 fF in the core).
+
+Cause: a loser's node fell until the clamp M3 supplied its whole deficit, and M3's gate VB1 is fixed. The
+node only left the clamp once the deficit was down to tens of nanoamps, which at tone speed it never waits
+for: the clamp's last subthreshold decades carry too little current to charge 0.4 pF by 0.5 V in the
+time the tone gives. No fixed VB1 reaches the row: 0.3 V more gave 0.046 pC and flooded the tie.
+
+Fix: each cell steers its M1 current instead of clamping its node. M1's cascode hangs from a node X that
+is fed either from the input through the narrow diode M6 or from VDD through M7, whose gate VRF sits a few
+subthreshold decades above the selector's common source S5. The winner's M6 carries all of M1's current. A
+loser's M7 makes up its deficit, so the loser's node stays where its M6 passes its own current, just below
+the winner, and a new winner climbs about 0.15 V at the crossing. M3 still catches inputs that carry a
+negative current, so min mode is unchanged. VRF comes from MF, a wide diode on S5 fed with 1/57 of the M1
+current, so it falls at the small-amplitude tie and rises for a 20 uA hand-over.
+
+Attempts, each in a copy of the project, max core as its schematic:
+1. MF fed with a fixed 0.125 uA from RP: 0.026, 0.017 and 0.031 pC at tt, ss_cold and ff_hot, but the
+   core's own tie excess at 0.63 uA rose from 0.002 to 0.011 uA at tt.
+2. MF fed with the copy of the M1 current: 0.023, 0.022 and 0.023 pC at tt, ss_cold and ff_hot. Adopted.
+
+Figures with the core extracted (`signoff sim ... handover`, tt, ss_cold, ff_hot): 0.032, 0.029 and
+0.032 pC; at tt the new winner's node reaches 1.10 V at the crossing against v_win 1.26 V, and the input
+holds 458 fF (diagonal; 266 fF of it in the drawn core, 62 fF more than its schematic). The 2 uA
+hand-over is about as before, 0.050 to 0.058 pC at tt. The ripple falls from 11.4% to 8.8% at tt.
+
+What it costs: M7's leakage in the winner is a gain error of about 0.03 uA at 20 uA (static error 0.051
+uA at tt against 0.025 uA before, 0.084 uA at ff_hot, schematic core), and at ff_hot the core's own tie
+excess is 0.031 uA, as M6's V_GS leaves M1's cascode little V_DS at the tie. The drawn core grows from
+12045 to 16620 um2 and its bandwidth at ss_cold from 40.6 to 50.4 MHz (signoff run signoff/maxcore.toml).
+
+## Tie excess: three attempts
+
+Seen: tie bench, tt, extracted core: 0.065 uA at 0.63 uA (row tie_excess, 0.02 uA), of which 0.059 uA is
+the drivers' part and 0.005 uA the core's own; 0.061 uA at ss_cold and 0.091 uA at ff_hot (schematic core,
+where the core's own part is 0.031 uA). The node of an input in the 8-way tie sits 99 mV below the same
+input as a lone winner at tt.
+
+Cause: the P copies of the combiner are uncascoded, so the current they give follows their drain, the
+core input, whose level moves by n U_T ln 8 and more between the tie and a lone winner.
+
+Attempts, each in a copy of the project at tt, max core as its schematic:
+1. A PMOS cascode on every P copy (W16 L0.5 a finger), its gate PCG one PMOS diode below VDD from a PB
+   unit in the combiner: the drivers' part falls to 0.002 uA (tie_excess 0.008 uA with the steered core),
+   but the bus diodes stay at the V_SD they had for uncascoded copies, so the copies' ratio moves: the worst
+   core-input offset is 0.351 uA and offset_family 0.102 uA (row 0.1 uA).
+2. The same, with the bus diodes' cascodes in kpm_gm fed from a replica of the PCG branch, so the diodes
+   and their copies share one V_SD: tie_excess 0.008 uA, worst offset 0.018 uA, linearity_30db 0.92 dB at
+   tt. At ss_cold the copy's cascode keeps 10.9 mV of driver_window and the bus diode 23.6 mV of gm_window
+   (both rows 50 mV): at +FS VDD - v_win is 0.2 V at ss_cold, which holds one device with its margin but
+   not two.
+3. P copies and bus diodes uncascoded at L=12 (W 1.5 times): the drivers' part stays 0.059 uA, since the
+   copies' output conductance hardly falls with length here, and settling rises to 1492.5 ns.
+
+Not adopted; the row stays open with the design's figure. Its floor is the winner node's headroom at
+ss_cold (R2, R11, R15): by attempt 2's shortfalls (39 and 26 mV), a cascode that fits needs v_win at
++FS at ss_cold about 0.07 V lower, near 1.35 V.
+
+## Ripple under mismatch: three attempts
+
+Seen: tone bench, tt, 10 fixed-seed samples, extracted core with the steered cells: ripple 11.70 to 17.03%,
+9 samples over the ripple_mismatch row's 12%, against 8.79% without mismatch; 11.55 to 17.29% with the
+core as its schematic.
+
+Cause: the envelope's level in each input's sector is that input's current times Mc over its own M1, so
+the M1 copies' mismatch is a gain step between the sectors. M1 and Mc are W24 L0.5 in weak inversion;
+by estimate σ(ΔV_T) is about 1.4 mV, a current error of about 3.5% between two of them.
+
+Attempts, each in a copy of the project, tone bench at tt with 10 samples, max core as its schematic:
+1. M1, Ma and Mc at W48 L1 (4 times the area): 9.76 to 13.42%, 2 samples over; stability 45.3 deg at
+   ss_cold (row 45).
+2. At W96 L2 (16 times): 9.06 to 11.65%, every sample met; but the larger v_a capacitance leaves the max
+   loop 23.4 deg at ss_cold (row 45) and the limiters 1.36 uA of standing current (row 1 uA), and the
+   drawn M1 group would grow to 265 um wide.
+3. At W12 L1 (the same area, more overdrive): 9.72 to 14.56%, 3 samples over.
+
+Not adopted; the row stays open with the design's figure. The floor is the area of M1 and Mc against the
+capacitance of v_a: the row needs about 16 times the area, which needs the max loop compensated anew.
+
 ## Supply power above the margin: three attempts
 
 Seen: tone bench, tt, extracted core: 1.366 mW against the power_margin row's 1.25 mW (the limit over 1.2).
