@@ -46,9 +46,13 @@ tone.
 
 **Max core (kpm_maxcore).** This is the circuit of "Bi-directional Multiple-Input Maximum Circuit in
 Current-mode" (Karbkaew, Kamsri, Songsataya, Riewruja), section 2.2. Each input has a max cell: M1 shares
-its gate with the diode Ma, the follower M2 lets only the highest input drive that gate, and the clamp M3
-holds losing inputs a little below the winner so that a change of winner does not start from an empty
-node. Mc copies the winner's current out of node A. The minimum cell (M4, M5, Md and the IB2 tail) takes
+its gate with the diode Ma, and the follower M2 lets only the highest input drive that gate. A loser's M1
+current is steered off its node: M1's cascode hangs from a node X fed either from the input through the
+diode M6 or from VDD through M7, whose gate VRF sits a few subthreshold decades above the selector's
+common source S5. A loser's node therefore stays just below the winner, where its M6 passes its own
+current, so a change of winner climbs about 0.15 V rather than starting from a clamp; the hand-over loses
+about 0.03 pC at a 20 uA tone. The clamp M3 still catches inputs that carry a negative current. Mc copies
+the winner's current out of node A. The minimum cell (M4, M5, Md and the IB2 tail) takes
 over when every input is negative: M5 steers IB2 towards the input with the highest node, the steered part
 sets the limiter gate VCM, and Md copies the limiters' current into node A. With every input negative the
 core therefore outputs the largest, least negative input, which is its second mode. The core is drawn
@@ -72,8 +76,9 @@ voltages above the input node's floor, so that M1 to M3 sit just at conduction. 
 with overdrive do not fit under 1.62 V at -40 C. We put M2, M3 and M5 in isolated p-wells with each body
 tied to its own source, which removes the body effect from the stack. VB1 is no longer a diode on a fixed
 IB1 but a replica of the winner stack (Ma and M2) with a wide clamp replica on top, fed with about 0.1 uA,
-so the clamps track the winner's own V_GS over process and temperature. A loser with a 0.63 uA deficit
-then sits about 0.13 V below the replica's level. The winner node still needs 1.29 V at full scale at tt
+so the clamps track the winner's own V_GS over process and temperature. The paper's losers sit on their
+clamps; here a positive loser is held by its own steering pair (M6, M7) a few n U_T below the winner, and
+only a negative input reaches its clamp. The winner node still needs 1.29 V at full scale at tt
 and 1.42 V at ss_cold, above the 1.25 V of the winner_node row, which stays open, so the
 combiner's P output is a single long device whose gate comes from a diode with a cascode replica at a
 winner's level.
