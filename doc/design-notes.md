@@ -516,6 +516,14 @@ and a new winner has less to climb. Linearity bench at tt, max core as its schem
 the clamp's extra capacitance cancels what it saves. Not adopted; the row stays a stretch row with its best
 figure, 1.41 dB at ss_cold and 1.54 dB at tt.
 
+The split, measured after the core's hand-over charge was cut (steered cells): linearity bench at tt, core
+extracted, `signoff sim ... linearity --corner tt` and the same with `--at ftone=25k`: 1.62 dB at 100 kHz
+and 1.28 dB at 25 kHz (before the change 1.54 and 1.24 dB). Taken as linear in the tone frequency, about
+1.16 dB of the loss is static and 0.45 dB grows with the frequency. Cutting the hand-over charge by four
+left the 30 dB figure where it was, so the loss is not the hand-over, as first written above, but mostly
+the drivers' tie excess (row tie_excess, tie excess attempts below): the P copies give about 0.06 uA more
+at the 8-way tie of a small tone than as a lone winner, which the DC-fitted model leaves out.
+
 # Margins, the hand-over charge and power-down
 
 ## The chain drew 1.7 mA in power-down
