@@ -3,6 +3,7 @@
 CONFIG := signoff/kokphasemax.toml
 CHAIN := track tone linearity settling startup
 SIM := build/signoff/kokphasemax.sim
+COMMA := ,
 
 .PHONY: typical test signoff crossings gds plot records datasheet tools
 
@@ -60,14 +61,20 @@ plot: gds
 # bench's folder is build/runs/BENCH, remade when the bench, the model or a block changes
 RUNS := build/runs
 RUN_SOURCES := $(wildcard ip/*.spice benches/*.inc benches/*.ctl benches/measure/*.ctl) build/gds/kpm_maxcore.gds
+
+# signoff sim exits non-zero when a row is missed, which is a result here; a run fails when it leaves no
+# table or a figure not measured (signoff empties the folder first)
+run_bench = signoff sim $(CONFIG) $(1) --out $(RUNS)/$(2) > $(RUNS).$(2).log 2>&1; \
+	test -s $(RUNS)/$(2)/spec/table.md && ! grep -q 'not measured' $(RUNS)/$(2)/spec/table.md
+
 $(RUNS)/model/spec/table.md: model/bench.py model/fit.py model/kokphasemax.sv model/tb_static.sv $(RUN_SOURCES)
-	signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot --out $(RUNS)/model > $(RUNS).model.log 2>&1
+	$(call run_bench,model --corner tt$(COMMA)ss_cold$(COMMA)ff_hot,model)
 $(RUNS)/linearity/spec/table.md: benches/linearity.sp $(RUN_SOURCES)
-	signoff sim $(CONFIG) linearity --corner tt,ss_cold,ff_hot --samples 0 --out $(RUNS)/linearity > $(RUNS).linearity.log 2>&1
+	$(call run_bench,linearity --corner tt$(COMMA)ss_cold$(COMMA)ff_hot --samples 0,linearity)
 $(RUNS)/tone/spec/table.md: benches/tone.sp $(RUN_SOURCES)
-	signoff sim $(CONFIG) tone --corner tt --out $(RUNS)/tone > $(RUNS).tone.log 2>&1
+	$(call run_bench,tone --corner tt --samples 0,tone)
 $(RUNS)/bandwidth/spec/table.md: benches/bandwidth.sp $(RUN_SOURCES)
-	signoff sim $(CONFIG) bandwidth --corner tt,ss_cold,ff_hot --out $(RUNS)/bandwidth > $(RUNS).bandwidth.log 2>&1
+	$(call run_bench,bandwidth --corner tt$(COMMA)ss_cold$(COMMA)ff_hot,bandwidth)
 
 # the model's long records at the three corners, outside CI: the model bench fits each corner, the linearity
 # bench gives the transistors' step means at tt, and model/records.py writes doc/records.md (misses too)

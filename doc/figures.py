@@ -19,6 +19,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "..", "model"))
 import fit  # noqa: E402
 import records  # noqa: E402
+from bench import GM0  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 
@@ -40,11 +41,17 @@ def save(fig, name):
     print(f"wrote doc/{name}")
 
 
+# The model bench's ramps record the I and Q pin voltages; its drive puts A / GM0 volts across a pin pair
+# for an amplitude of A uA, so the amplitude is read back from them.
+def amplitude(d):
+    return [GM0 * (vi ** 2 + vq ** 2) ** 0.5 * (1 if vi >= 0 else -1) for vi, vq in zip(d["v_i"], d["v_q"])]
+
+
 def static(run):
     fig, ax = figure()
     for corner in CORNERS:
-        d = fit.read_columns(os.path.join(folder(run, "model", corner), "fit_0.txt"), ["v-sweep", "i_out"])
-        ax.plot(d["v-sweep"], d["i_out"], label=corner)
+        d = fit.read_columns(os.path.join(folder(run, "model", corner), "fit_0.txt"), ["v_i", "v_q", "i_out"])
+        ax.plot(amplitude(d), d["i_out"], label=corner)
     ax.set_xlabel("I amplitude, Q = 0 (uA at the core inputs)")
     ax.set_ylabel("i_out into R_L (uA)")
     ax.set_title("Static transfer, chain (extracted core)")
@@ -58,10 +65,10 @@ def model(run):
     m = fit.read_columns(os.path.join(tt, "model_sweep.txt"), ["i_out"])["i_out"]
     start = 0
     for phase in ["11.25", "22.5", "33.75"]:
-        d = fit.read_columns(os.path.join(tt, f"sweep_{phase}.txt"), ["v-sweep", "i_out"])
+        d = fit.read_columns(os.path.join(tt, f"sweep_{phase}.txt"), ["v_i", "v_q", "i_out"])
         n = len(d["i_out"])
-        line = ax.plot(d["v-sweep"], d["i_out"], label=f"transistors, {phase} deg")[0]
-        ax.plot(d["v-sweep"], m[start:start + n], "o", color=line.get_color(), markersize=3)
+        line = ax.plot(amplitude(d), d["i_out"], label=f"transistors, {phase} deg")[0]
+        ax.plot(amplitude(d), m[start:start + n], "o", color=line.get_color(), markersize=3)
         start += n
     ax.set_xlabel("tone amplitude at DC (uA)")
     ax.set_ylabel("i_out (uA)")

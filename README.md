@@ -19,36 +19,37 @@ Kamsri, Songsataya, Riewruja), section 2.2, from a -+3 V, 0.5 um process to a si
 
 ## Results
 
-The figures below come from the CI run of commit 403a3b3 (`.ci/run` on a clean clone, which runs
-`signoff run` on both configurations); the full run on commit f209272 gave the same figures.
-The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high resistors and capacitors) and fast
-(ff, 1.98 V, 85 C, low), with 10 fixed-seed mismatch samples at tt where a row asks for them. The max core
-is drawn (layout/maxcore.py) and simulated as its C-only extraction in every bench that uses it; the other
-blocks are schematics with estimated wire loads. The model row compares the real-number model with those
-transistors. signoff/kokphasemax.toml ends SIGNOFF OPEN: the rows not met stand in signoff/pending with
-their figures and reasons. signoff/maxcore.toml ends SIGNOFF PASS. Only SIGNOFF PASS is signed off.
+The figures below come from the CI run of commit 318a923 (`.ci/run` on a clean clone, which runs
+`signoff run` on both configurations); the CI run on the commit that adds these documents gave the same
+figures. The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high resistors and capacitors)
+and fast (ff, 1.98 V, 85 C, low), with 10 fixed-seed mismatch samples at tt where a row asks for them. The
+max core is drawn (layout/maxcore.py) and simulated as its C-only extraction in every bench that uses it;
+the other blocks are schematics with estimated wire loads. The model row compares the real-number model
+with those transistors. signoff/kokphasemax.toml ends SIGNOFF OPEN: the rows not met stand in
+signoff/pending with their figures and reasons. signoff/maxcore.toml ends SIGNOFF PASS. Only SIGNOFF PASS
+is signed off.
 
 | Row | Limit | tt | ss_cold | ff_hot | State | View |
 |---|---|---|---|---|---|---|
-| Static max error | at most 0.4 uA | 0.025 | 0.044 | 0.010 | met | extracted core |
-| Envelope ripple, 20 uA tone | at most 12% | 11.42 | 11.09 | 11.75 | met | extracted core |
-| Envelope linearity, 2 to 20 uA | at most 1 dB | 0.51 | 0.44 | 0.58 | met | extracted core |
-| Linearity under mismatch, 10 samples | at most 1 dB | 0.54 to 0.80 | | | met | extracted core |
-| Max-path bandwidth | at least 20 MHz | | 40.7 | | met | extracted core |
-| Settling to 2%, 2 to 20 uA and back | at most 1000 ns | 868 | 853 | 903 | met | extracted core |
+| Static max error | at most 0.4 uA | 0.051 | 0.026 | 0.083 | met | extracted core |
+| Envelope ripple, 20 uA tone | at most 12% | 8.79 | 8.73 | 8.81 | met | extracted core |
+| Envelope linearity, 2 to 20 uA | at most 1 dB | 0.54 | 0.45 | 0.63 | met | extracted core |
+| Linearity under mismatch, 10 samples | at most 1 dB | 0.55 to 1.15 | | | missed in one sample (open) | extracted core |
+| Max-path bandwidth | at least 20 MHz | | 50.4 | | met | extracted core |
+| Settling to 2%, 2 to 20 uA and back | at most 1000 ns | 878 | 863 | 913 | met | extracted core |
 | Supply power, 20 uA tone | at most 1.5 mW | 1.37 | | | met | extracted core |
-| Model agreement, static transfer | at most 0.3 uA | 0.075 | 0.141 | 0.095 | met | model against extracted core |
-| Function (tone 0, 5, 20 uA) | 12.04 -+ 1 dB | 12.21 | 12.13 | 12.25 | met | extracted core |
-| Selector loops' phase margin | at least 45 deg | 53.1 | 54.9 | 53.3 | met | extracted core |
-| Start-up from power-down | at most 2000 ns | 1452 | 1516 | 1364 | met | extracted core |
-| Linearity over 30 dB (stretch) | at most 1 dB | 1.54 | 1.41 | 1.67 | missed | extracted core |
-| Bandwidth (stretch) | at least 40 MHz | | 40.7 | | met | extracted core |
+| Model agreement, static transfer | at most 0.3 uA | 0.053 | 0.154 | 0.041 | met | model against extracted core |
+| Function (tone 0, 5, 20 uA) | 12.04 -+ 1 dB | 12.22 | 12.13 | 12.27 | met | extracted core |
+| Selector loops' phase margin | at least 45 deg | 54.0 | 56.3 | 52.5 | met | extracted core |
+| Start-up from power-down | at most 2000 ns | 1424 | 1525 | 1370 | met | extracted core |
+| Linearity over 30 dB (stretch) | at most 1 dB | 1.62 | 1.45 | 1.83 | missed | extracted core |
+| Bandwidth (stretch) | at least 40 MHz | | 50.4 | | met | extracted core |
 
 "Extracted core" means the max core is its C-only extraction and the other blocks are schematics. The
 stability figure is the least over six points: the max loop at +2, 10 and 20 uA and the minimum loop with
 every input negative at -2, -10 and -20 uA. In signoff/maxcore.toml the drawn core alone, driven by
 schematic copies of the combiner's output stage into the out mirror, is held to the bandwidth at ss_cold,
-with Magic and KLayout DRC clean and a netgen LVS match; it is 69.5 x 173.4 um (12,045 um2).
+with Magic and KLayout DRC clean and a netgen LVS match; it is 81.8 x 203.1 um (16,620 um2).
 
 The project's own rows, one or more for each design review finding, are in doc/design_review.rst with
 their figures. doc/datasheet.md explains the design and shows its main curves.
@@ -71,7 +72,7 @@ their figures. doc/datasheet.md explains the design and shows its main curves.
 | kpm_bias | ip/kpm_bias.spice | cascoded mirror tree from IREF, cascode gates, loser-clamp gate VB1 from a replica, wake-up currents ended by replicas |
 | kpm_gm | ip/kpm_gm.spice | degenerated NMOS pair, one tail at the centre tap of R_S, folded into NMOS bus diodes and unity N to P copies |
 | kpm_combiner | ip/kpm_combiner.spice | eight outputs from the same unit devices (a long P copy, a cascoded N copy), diagonals 12:17, 1 uA standing into each |
-| kpm_maxcore | ip/kpm_maxcore.spice | eight max cells (M1 to M5, M1 and M4 cascoded), Ma, Mc, Md, the limiter bias (M5R, VCM diode, IB2, VR replica) |
+| kpm_maxcore | ip/kpm_maxcore.spice | eight max cells (M1 to M5, M1 and M4 cascoded, the steering pair M6 and M7 that holds a loser's node), Ma, Mc, Md, the limiter bias (M5R, VCM diode, IB2, VR replica), the steering level VRF from S5 |
 | kpm_outmirror | ip/kpm_outmirror.spice | low-voltage cascode PMOS mirror into R_L, standing sink from NB |
 | kokphasemax | ip/kokphasemax.spice | the top, wiring only |
 

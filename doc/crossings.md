@@ -65,12 +65,12 @@ ripple_mismatch are judged at tt only, in CI.
 
 ## What holds and what misses
 
-The ripple holds at every crossing, at most 9.49% at fs_hot_low, so ripple_margin (10%) holds there too,
-and driver_window holds at every crossing (least 72.9 mV at ss_cold_low_rc; a run of the static bench on
-commit 000ecc2 had read 15.5 mV at sf_hot_low). Settling holds its 1000 ns at every crossing but with 2.5 ns to spare
-at fs_hot_low (997.5 ns). Min mode reads 0.345 uA at sf_hot_low against 0.4 uA. Start-up, wake_off,
-pd_current, stability, static_error, cascode_match, limiter_standing, gm_window, offset_family and the
-ramp rows hold at every crossing.
+The ripple holds at every crossing, at most 9.49% at fs_hot_low, so ripple_margin (10%) holds there too, and
+driver_window holds at every crossing (least 72.9 mV at ss_cold_low_rc; a run of the static bench on commit
+000ecc2 had read 15.5 mV at sf_hot_low). Settling holds its 1000 ns at every crossing but with 2.5 ns to
+spare at fs_hot_low (997.5 ns). Min mode reads 0.345 uA at sf_hot_low against 0.4 uA. Start-up, wake_off,
+pd_current, stability, static_error, cascode_match, limiter_standing, gm_window, offset_family and the ramp
+rows hold at every crossing.
 
 Missed at a crossing:
 - handover_charge at fs_hot_low: 0.047 pC against 0.035 pC (the sign-off corners read 0.029 to 0.032 pC).

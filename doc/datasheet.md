@@ -5,8 +5,8 @@ receiver, turns each into a current with a transconductor, and forms eight curre
 A cos(phi - k 45 deg), k = 0 to 7, in a phase combiner. A class-AB max core picks the largest of the eight,
 and an output mirror copies it into a 40 kohm res_high_po load. For a tone of amplitude A the largest of the
 eight phases lies between A cos(22.5 deg) and A, so OUT follows A with a ripple at eight times the tone
-frequency, on top of a small pedestal. The ripple is 8% for the static transfer and 11 to 12% with a
-100 kHz tone, where each change of winner lags. Everything runs from one 1.62 to 1.98 V supply over
+frequency, on top of a small pedestal. The ripple is 8% for the static transfer and 8.7 to 8.8% with a
+100 kHz tone, where each change of winner costs a little charge. Everything runs from one 1.62 to 1.98 V supply over
 -40 to 85 C on SKY130.
 
 ## Normal operation
@@ -28,7 +28,7 @@ subtract the zero-input level, which is how the linearity figures below are read
 
 The envelope settles within 2% in 0.9 us after a step from 2 to 20 uA and back. The output pole is set by
 the bus poles of the transconductors (about 0.8 MHz) more than by R_L and C_L (40 ns). The max path alone,
-from a core input to node A, has 41 MHz of bandwidth at ss_cold.
+from a core input to node A, has 50 MHz of bandwidth at ss_cold.
 
 ## How it works
 
@@ -87,7 +87,7 @@ winner's level.
 supplies. Here
 no mid-rail near 0.9 V is made. The combiner's outputs are complementary current sources (a PMOS copy from
 VDD and a cascoded NMOS copy to VSS), so each core input floats at whatever the cell sets: about 1.2 V for
-a winner and 0.6 V for a clamped loser at tt. Node A sits one V_SG below VDD in the out mirror.
+a winner and 0.95 V for a loser held by its steering pair at tt. Node A sits one V_SG below VDD in the out mirror.
 
 *The two bias currents.* IB1 is gone with the fixed VB1 diode. The replica above does its job at a tiny
 fraction of the current, and its line is decoupled with about 0.13 pF of gate so that the clamps stay
@@ -99,7 +99,7 @@ limiters stand at 0.5 to 0.6 uA in max mode.
 ## Operating points at tt
 
 These are read from the gm_window and outmirror benches (`signoff sim ... --corner tt` on commit 0a0c1b6,
-schematic) and from the static and negative benches of the CI run of 403a3b3 (extracted core).
+schematic) and from the static and negative benches of the CI run of 318a923 (extracted core).
 
 | Node or quantity | Value | Condition |
 |---|---|---|
@@ -108,7 +108,7 @@ schematic) and from the static and negative benches of the CI run of 403a3b3 (ex
 | N bus GNP, P bus GPP | 0.67 V, 0.65 V | zero input |
 | bus standing current S | 15.4 uA | zero input |
 | bias lines NB, PB, NC, PC | 0.76, 0.52, 0.89, 0.23 V | |
-| winning core input, a losing one at its clamp | 1.29 V, 0.63 V | input 0 at +FS, others at 10 uA |
+| winning core input, a losing one | 1.29 V, 0.95 V | input 0 at +FS, others at 10 uA |
 | winning core input in min mode | 0.94 V | input 0 at -10 uA, others at -FS |
 | node A, OUT | 0.74 V, 0.49 V | i_out = 10 uA |
 | node A | 0.68 V | i_out = 25 uA |
@@ -128,49 +128,58 @@ schematic) and from the static and negative benches of the CI run of 403a3b3 (ex
 
 ## Results
 
-Every figure below comes from the CI run of commit 403a3b3, whose `signoff run` simulates every row at
+Every figure below comes from the CI run of commit 318a923, whose `signoff run` simulates every row at
 tt, ss_cold and ff_hot, with 10 fixed-seed mismatch samples at tt where a row asks for them. The rows are
 signoff's spec/table.md of that run. "Extracted core" means
 the max core is its C-only extraction and the other blocks are schematics with estimated wire loads; the
-offsets and the transconductor rows do not use the core. Rows named R1 to R16 are the project's own, from
+offsets and the transconductor rows do not use the core. Rows named R1 to R26 are the project's own, from
 the design review (doc/design_review.rst). A missed row stands in signoff/pending with its attempts.
 
 | Row | Limit | Worst (where) | Range over corners | Status | View |
 |---|---|---|---|---|---|
-| Static max error: each input swept -FS to +FS, other seven at 10 uA, +-1 uA around the tie excluded, no trim | at most 0.4 uA | 0.043555 (ss_cold) | 0.0099956 to 0.043555 | met | extracted core |
-| Envelope ripple, peak-to-peak over mean, 20 uA 100 kHz I/Q tone (ideal 7.8) | at most 12 % | 11.752 (ff_hot) | 11.092 to 11.752 | met | extracted core |
-| Envelope linearity 2 to 20 uA: ripple-period mean, pedestal subtracted, gain normalised at 10 uA, worst \|error\| | at most 1 dB | 0.58052 (ff_hot) | 0.43952 to 0.58052 | met | extracted core |
-| Envelope linearity 2 to 20 uA under mismatch, every fixed-seed sample | at most 1 dB | 0.80059 (tt sample 8) | 0.53567 to 0.80059 | met | extracted core |
-| Max-path small-signal -3 dB bandwidth, selected input at 10 uA DC, others at zero | at least 20 MHz | 40.652 (ss_cold) | 40.652 | met | extracted core |
-| Output settling to within 2% of final, DC input steps 2 to 20 uA and back, worst of both | at most 1000 ns | 902.5 (ff_hot) | 852.5 to 902.5 | met | extracted core |
-| Supply power with the 20 uA tone, reference current included | at most 1.5 mW | 1.3669 (tt) | 1.3669 | met | extracted core |
-| Model against transistors: worst static-transfer difference over the static sweep, same corner | at most 0.3 uA | 0.14082 (ss_cold) | 0.074569 to 0.14082 | met | model against the extracted core |
-| Chain tracks a 100 kHz I/Q tone stepped 0, 5, 20 uA: rise of the pedestal-subtracted mean, 12.04 +- 1 dB | at least 11.04, at most 13.04 dB | 12.214 (tt) | 12.214 | met | extracted core |
-| Chain tracks a 100 kHz I/Q tone stepped 0, 5, 20 uA, every corner: 12.04 +- 1 dB | at least 11.04, at most 13.04 dB | 12.248 (ff_hot) | 12.128 to 12.248 | met | extracted core |
-| Phase margin of each selector loop (max and minimum cell), at 2, 10 and 20 uA on the winning input | at least 45 deg | 53.11 (tt) | 53.11 to 79.447 | met | extracted core |
-| From power-down release to the output within 2% of final, 10 uA DC input | at most 2000 ns | 1515.9 (ss_cold) | 1364.2 to 1515.9 | met | extracted core |
-| Envelope linearity over 30 dB, 0.63 to 20 uA | at most 1 dB | 1.6734 (ff_hot) | 1.4082 to 1.6734 | missed (stretch) | extracted core |
-| Max-path small-signal bandwidth, stretch | at least 40 MHz | 40.652 (ss_cold) | 40.652 | met (stretch) | extracted core |
-| Chain gain at 25 uA over gain at 10 uA, I driven at fixed voltages over the typical Gm: the corner spread of Gm at 1.25 FS does not clip | at least -1, at most 1 dB | -0.18454 (ss_cold) | -0.18454 to -0.10237 | met | extracted core |
-| R1: output lag behind the ideal max at a winner change, 20 and 2 uA tone slopes (2 deg of 100 kHz) | at most 56 ns | 340.16 (ff_hot) | 144.3 to 340.16 | missed | extracted core |
-| R2: winner node voltage at +FS, so the combiner's P outputs keep their window | at most 1.25 V | 1.4181 (ss_cold) | 1.174 to 1.4181 | missed | extracted core |
-| R2: least V_DS - V_dsat of the combiner output copies that drive the core, input 0 at +FS | at least 50 mV | 64.18 (ff_hot) | 64.18 to 166.1 | met | extracted core |
-| R3: least V_DS - V_dsat in the transconductor over +-1.25 FS at its common mode | at least 50 mV | 53.897 (ff_hot) | 53.897 to 74.418 | met | schematic |
-| R3: every transconductor device saturated with the input common mode 0.1 V low | at least 0 mV | 53.535 (ff_hot) | 53.535 to 73.99 | met | schematic |
+| Static max error: each input swept -FS to +FS, other seven at 10 uA, +-1 uA around the tie excluded, no trim | at most 0.4 uA | 0.082684 (ff_hot) | 0.025714 to 0.082684 | met | extracted core |
+| Envelope ripple, peak-to-peak over mean, 20 uA 100 kHz I/Q tone (ideal 7.8) | at most 12 % | 8.8117 (ff_hot) | 8.7277 to 8.8117 | met | extracted core |
+| Envelope linearity 2 to 20 uA: ripple-period mean, pedestal subtracted, gain normalised at 10 uA, worst \|error\| | at most 1 dB | 0.62946 (ff_hot) | 0.45342 to 0.62946 | met | extracted core |
+| Envelope linearity 2 to 20 uA under mismatch, every fixed-seed sample | at most 1 dB | 1.1546 (tt sample 7) | 0.5479 to 1.1546 | missed | extracted core |
+| Max-path small-signal -3 dB bandwidth, selected input at 10 uA DC, others at zero | at least 20 MHz | 50.417 (ss_cold) | 50.417 | met | extracted core |
+| Output settling to within 2% of final, DC input steps 2 to 20 uA and back, worst of both | at most 1000 ns | 912.5 (ff_hot) | 862.5 to 912.5 | met | extracted core |
+| Supply power with the 20 uA tone, reference current included | at most 1.5 mW | 1.3677 (tt) | 1.3677 | met | extracted core |
+| Model against transistors: worst static-transfer difference over the static sweep, same corner | at most 0.3 uA | 0.15372 (ss_cold) | 0.041105 to 0.15372 | met | model against the extracted core |
+| Chain tracks a 100 kHz I/Q tone stepped 0, 5, 20 uA: rise of the pedestal-subtracted mean, 12.04 +- 1 dB | at least 11.04, at most 13.04 dB | 12.224 (tt) | 12.224 | met | extracted core |
+| Chain tracks a 100 kHz I/Q tone stepped 0, 5, 20 uA, every corner: 12.04 +- 1 dB | at least 11.04, at most 13.04 dB | 12.268 (ff_hot) | 12.125 to 12.268 | met | extracted core |
+| Phase margin of each selector loop (max and minimum cell), at 2, 10 and 20 uA on the winning input | at least 45 deg | 52.462 (ff_hot) | 52.462 to 79.416 | met | extracted core |
+| From power-down release to the output within 2% of final, 10 uA DC input | at most 2000 ns | 1525.5 (ss_cold) | 1370.1 to 1525.5 | met | extracted core |
+| Envelope linearity over 30 dB, 0.63 to 20 uA | at most 1 dB | 1.8257 (ff_hot) | 1.4465 to 1.8257 | missed (stretch) | extracted core |
+| Max-path small-signal bandwidth, stretch | at least 40 MHz | 50.417 (ss_cold) | 50.417 | met (stretch) | extracted core |
+| R17: envelope ripple over one tone period, every fixed-seed sample | at most 12 % | 17.031 (tt sample 4) | 11.696 to 17.031 | missed | extracted core |
+| Chain gain at 25 uA over gain at 10 uA, I driven at fixed voltages over the typical Gm: the corner spread of Gm at 1.25 FS does not clip | at least -1, at most 1 dB | -0.17818 (ss_cold) | -0.17818 to -0.089251 | met | extracted core |
+| R1: output lag behind the ideal max at a winner change, 20 and 2 uA tone slopes (2 deg of 100 kHz) | at most 56 ns | 321.91 (ff_hot) | 42.243 to 321.91 | missed | extracted core |
+| R2: winner node voltage at +FS, so the combiner's P outputs keep their window | at most 1.25 V | 1.4182 (ss_cold) | 1.1741 to 1.4182 | missed | extracted core |
+| R2: least V_DS - V_dsat of the combiner output copies that drive the core, input 0 at +FS | at least 50 mV | 75.945 (ss_cold) | 75.945 to 174.81 | met | extracted core |
+| R3: least V_DS - V_dsat in the transconductor over +-1.25 FS at its common mode | at least 50 mV | 53.897 (ff_hot) | 53.897 to 74.419 | met | schematic |
+| R3: every transconductor device saturated with the input common mode 0.1 V low | at least 0 mV | 53.535 (ff_hot) | 53.535 to 73.991 | met | schematic |
 | R3: every transconductor device saturated with the input common mode 0.1 V high | at least 0 mV | 54.2 (ff_hot) | 54.2 to 74.766 | met | schematic |
-| R10: core output against the max with every other input at -FS, input swept -FS..+FS, ties +-1 uA excluded | at most 0.4 uA | 0.14806 (ff_hot) | 0.052538 to 0.14806 | met | extracted core |
-| R13: largest M4 limiter current in max mode on the negative sweep | at most 1 uA | 0.57712 (ff_hot) | 0.53494 to 0.57712 | met | extracted core |
-| R8, R16: largest distance of a wake-up switch's gate from its off rail 3 to 7 us after power-down ends | at most 100 mV | 0.93702 (ff_hot) | 0.23838 to 0.93702 | met | extracted core |
-| R4: drain of the winner's M1 against Mc's, input 0 at +FS | at least -20, at most 20 mV | 6.1865 (ss_cold) | 1.1339 to 6.1865 | met | extracted core |
-| R5: mean offset of the axis inputs against the diagonal inputs, zero tone | at most 0.1 uA | 0.042607 (ss_cold) | 0.018524 to 0.042607 | met | schematic |
-| R6: worst core-input offset at zero tone, every fixed-seed sample (2.2 sigma of 0.05 uA) | at most 0.11 uA | 0.26396 (tt sample 3) | 0.11706 to 0.26396 | missed | schematic |
-| R7: linearity errors from windows half a tone period apart agree, every fixed-seed sample | at most 0.05 dB | 0.00060729 (tt sample 7) | 0.0001086 to 0.00060729 | met | extracted core |
-| The out mirror's pedestal as the model bench fits it, held to the datasheet's window of 2.3 -+ 0.5 uA | at least 1.8, at most 2.8 uA | 2.2683 (ss_cold) | 2.2683 to 2.3137 | met | model fit of the schematic out mirror |
+| R10: core output against the max with every other input at -FS, input swept -FS..+FS, ties +-1 uA excluded | at most 0.4 uA | 0.15336 (ff_hot) | 0.020975 to 0.15336 | met | extracted core |
+| R13: largest M4 limiter current in max mode on the negative sweep | at most 1 uA | 0.57272 (ff_hot) | 0.53365 to 0.57272 | met | extracted core |
+| R8, R16: largest distance of a wake-up switch's gate from its off rail 3 to 7 us after power-down ends | at most 100 mV | 0.95679 (ff_hot) | 0.19128 to 0.95679 | met | extracted core |
+| R4: drain of the winner's M1 against Mc's, input 0 at +FS | at least -20, at most 20 mV | -3.4728 (ff_hot) | -3.4728 to 2.0856 | met | extracted core |
+| R5: mean offset of the axis inputs against the diagonal inputs, zero tone | at most 0.1 uA | 0.040218 (ss_cold) | 0.017369 to 0.040218 | met | schematic |
+| R6: worst core-input offset at zero tone, every fixed-seed sample (2.2 sigma of 0.05 uA) | at most 0.11 uA | 0.27673 (tt sample 7) | 0.16275 to 0.27673 | missed | schematic |
+| R7: linearity errors from windows half a tone period apart agree, every fixed-seed sample | at most 0.05 dB | 0.00067584 (tt sample 8) | 0.00010482 to 0.00067584 | met | extracted core |
+| The out mirror's pedestal as the model's fit takes it from the out mirror alone, held to the datasheet's window of 2.3 -+ 0.5 uA | at least 1.8, at most 2.8 uA | 2.2656 (ss_cold) | 2.2656 to 2.3022 | met | model fit of the schematic out mirror |
+| R19: the static sweep's ramp error, 1% of the static_error limit | at most 0.004 uA | 2.0895e-05 (ff_hot) | 1.2349e-05 to 2.0895e-05 | met | extracted core |
+| R19: the negative sweep's ramp error, 1% of the min_mode_error limit | at most 0.004 uA | 0.00021293 (ff_hot) | 9.4717e-05 to 0.00021293 | met | extracted core |
+| R17: envelope ripple over one tone period with the ripple limit's margin of 1.2, every corner | at most 10 % | 8.8117 (ff_hot) | 8.7277 to 8.8117 | met | extracted core |
+| R20: charge lost at a change of winner at the 20 uA tone's slope, fast run minus slow run, axis and diagonal new winners | at most 0.035 pC | 0.03244 (ff_hot) | 0.029068 to 0.03244 | met | extracted core |
+| R25: current into an input with all eight tied at 0.63 uA above the same input as a lone winner, drivers' part and the core's own excess together | at most 0.02 uA | 0.093061 (ff_hot) | 0.061007 to 0.093061 | missed | extracted core |
+| R22: settling with the limit's margin of 1.2 | at most 830 ns | 912.5 (ff_hot) | 862.5 to 912.5 | missed | extracted core |
+| R22: supply power with the limit's margin of 1.2 | at most 1.25 mW | 1.3677 (tt) | 1.3677 | missed | extracted core |
+| R26: supply current in power-down beyond IREF, from a transient 14 to 19 us after PD rises | at most 1 uA | 0.63171 (ff_hot) | 0.07826 to 0.63171 | met | extracted core |
 
 ## Curves
 
 The plots are made by `make datasheet` (doc/figures.py) from `signoff sim` runs of the model, tone,
-linearity and bandwidth benches at tt, ss_cold and ff_hot on commit 7faf3fc, with the max core extracted.
+linearity and bandwidth benches at tt, ss_cold and ff_hot on commit 318a923, with the max core extracted.
 The model plot shows the model's replay of the static sweep beside the transistors' at three phases
 between the axis and the diagonal.
 
@@ -193,6 +202,7 @@ circuit: each transconductor is x = XS tanh(GM v / XS), the combiner gives each 
 the core is a soft max of corner width W (a hard max in practice), taken LAG_NS late for the hand-over, and
 the out mirror adds its gain, its pedestal and one output pole. The model bench (model/bench.py) fits these
 parameters to each block at each corner from ammeters between the blocks, then replays the chain's static
-sweep in the model and compares it with the transistors (the model_agreement row: 0.075, 0.141 and
-0.095 uA at tt, ss_cold and ff_hot against 0.3 uA). LAG_NS is not fitted. It defaults to 180 ns, near the
-handover bench's 177 ns at a 20 uA tone at tt. doc/records.md holds the model's long records.
+sweep in the model and compares it with the transistors (the model_agreement row: 0.053, 0.154 and
+0.041 uA at tt, ss_cold and ff_hot against 0.3 uA). LAG_NS is not fitted. It defaults to 180 ns, the
+handover bench's lag at a 20 uA tone at tt before the cells were steered (68 ns since); the model does not
+yet gather the hand-over charge (R18, R23, open). doc/records.md holds the model's long records.

@@ -519,10 +519,11 @@ figure, 1.41 dB at ss_cold and 1.54 dB at tt.
 The split, measured after the core's hand-over charge was cut (steered cells): linearity bench at tt, core
 extracted, `signoff sim ... linearity --corner tt` and the same with `--at ftone=25k`: 1.62 dB at 100 kHz
 and 1.28 dB at 25 kHz (before the change 1.54 and 1.24 dB). Taken as linear in the tone frequency, about
-1.16 dB of the loss is static and 0.45 dB grows with the frequency. Cutting the hand-over charge by four
-left the 30 dB figure where it was, so the loss is not the hand-over, as first written above, but mostly
-the drivers' tie excess (row tie_excess, tie excess attempts below): the P copies give about 0.06 uA more
-at the 8-way tie of a small tone than as a lone winner, which the DC-fitted model leaves out.
+1.16 dB of the loss is static and 0.45 dB grows with the frequency; the model, fitted to the DC sweeps of
+the same design, reads 0.76 dB (doc/records.md), so the split is known to a few tenths of a dB. Cutting the
+hand-over charge by four left the 30 dB figure where it was, so the loss is not the hand-over, as first
+written above, but mostly the drivers' tie excess (row tie_excess, tie excess attempts below): the P copies
+give about 0.06 uA more at the 8-way tie of a small tone than as a lone winner.
 
 # Margins, the hand-over charge and power-down
 
@@ -635,6 +636,33 @@ Attempts, each in a copy of the project, tone bench at tt with 10 samples, max c
 
 Not adopted; the row stays open with the design's figure. The floor is the area of M1 and Mc against the
 capacitance of v_a: the row needs about 16 times the area, which needs the max loop compensated anew.
+
+## Linearity under mismatch over 1 dB in one sample: three attempts
+
+Seen: CI run of commit 318a923 (`.ci/run` on a clean clone), linearity bench with 10 fixed-seed samples at
+tt, core extracted: 0.548 to 1.155 dB, sample 7 over the linearity_mismatch row's 1 dB. The design before
+the steered core (commit 44ad61a), same bench, seed and view: 0.679 to 1.017 dB, sample 7 over as well.
+Its earlier CI figure, 0.54 to 0.80 dB, came from other draws: the offsets bench, which has no core, now
+reads 0.163 to 0.277 uA where it read 0.117 to 0.264 uA, and the only change to its blocks since was the
+power-down devices of commit 3f04bfc, so by inference adding devices redrew the samples.
+
+Cause: the offsets at the core inputs. In sample 7 they split into a transconductor part d = 0.112 uA (the
+cos and sin pattern of a DC offset on I or Q), e = 0.055 uA rms per input and 0.087 uA between the
+families. At zero tone the max reads the largest input offset in full, and at a 2 uA tone a DC offset moves
+the envelope's mean only by about d^2/(4A), so the 2 uA point loses about the offsets' spread: 0.2 uA of
+pedestal above the nominal run's in sample 7.
+
+Attempts, each in a copy of the project at tt with 10 samples; a change of size only keeps the draws:
+1. R_S halves at four times the area (w=8, l=186), core extracted: 0.525 to 1.145 dB; sample 7's worst
+   offset 0.274 uA against 0.277 uA.
+2. M1, Ma and Mc at four times the area (W48 L1), core as its schematic: 0.461 to 0.934 dB, against 0.404 to
+   0.895 dB for the design on the same view (M6 and M7 at four times the area: 0.407 to 0.898 dB; MF
+   fed at half its current, so VRF sits lower: 0.404 to 0.894 dB).
+3. The combiner's standing current at 2 uA instead of 1 uA, core as its schematic: 0.393 to 0.909 dB.
+
+Not adopted; the row stays open with the design's figure. The core and the standing current do not move
+the worst sample; its floor is the bus-level offsets of the transconductors (offsets, above), whose area
+would slow the buses that settling rests on (R16).
 
 ## Supply power above the margin: three attempts
 
