@@ -175,7 +175,7 @@ three attempts recorded in ``doc/design-notes.md``.
      - CI time
      - the static and negative sweeps and the model bench's sweeps run as slow transient ramps, each ramp's own error printed; the planted model fault aims at a short out-mirror bench (model_mirror); the longest rows start first
      - ``.ci/run`` on a clean clone, its time printed; rows static_ramp and negative_ramp (0.004 uA)
-     - CI XXCI min; ramp errors 0.00002, 0.00016 uA
+     - CI 12.1 min on 8 cores (727 s, commit ce8de9e); ramp errors 0.00002, 0.00016 uA
      - 0.00001, 0.00009 uA
      - 0.00002, 0.00021 uA
    * - R20

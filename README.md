@@ -20,8 +20,8 @@ Kamsri, Songsataya, Riewruja), section 2.2, from a -+3 V, 0.5 um process to a si
 ## Results
 
 The figures below come from the CI run of commit 318a923 (`.ci/run` on a clean clone, which runs
-`signoff run` on both configurations); the CI run on the commit that adds these documents gave the same
-figures. The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high resistors and capacitors)
+`signoff run` on both configurations); the CI run of commit ce8de9e, which adds these documents, gave the
+same figures and took 12.1 minutes on 8 cores. The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high resistors and capacitors)
 and fast (ff, 1.98 V, 85 C, low), with 10 fixed-seed mismatch samples at tt where a row asks for them. The
 max core is drawn (layout/maxcore.py) and simulated as its C-only extraction in every bench that uses it;
 the other blocks are schematics with estimated wire loads. The model row compares the real-number model
@@ -107,7 +107,7 @@ Each bench in benches/ is a plain ngspice deck that prints its figures as `name 
 (tone, track, linearity, settling, startup, clip) share benches/chain.inc, which drives I and Q through 1 kohm
 per pin with 10 ns edges. All but clip first run benches/gm_cal.ctl, which measures this corner's Gm and
 scales the drive so that an amplitude is the named core-input current. The core benches (static, negative,
-bandwidth, core_bandwidth, stability, handover) share benches/drivers.inc, which drives every core input
+bandwidth, core_bandwidth, stability, handover, tie) share benches/drivers.inc, which drives every core input
 through a copy of the combiner's output stage and loads node A with the out mirror.
 
 The figures are computed by the measures in benches/measure (settling, linearity, ripple, power, track,
