@@ -1,13 +1,13 @@
 # kokphasemax datasheet
 
 kokphasemax measures the amplitude of a low-IF signal for an AGC loop. It takes the I and Q voltages of the
-receiver, turns each into a current with a transconductor, and forms eight currents
-A cos(phi - k 45 deg), k = 0 to 7, in a phase combiner. A class-AB max core picks the largest of the eight,
-and an output mirror copies it into a 40 kohm res_high_po load. For a tone of amplitude A the largest of the
-eight phases lies between A cos(22.5 deg) and A, so OUT follows A with a ripple at eight times the tone
-frequency, on top of a small pedestal. The ripple is 8% for the static transfer and 8.7 to 8.8% with a
-100 kHz tone, where each change of winner costs a little charge. Everything runs from one 1.62 to 1.98 V supply over
--40 to 85 C on SKY130.
+receiver, turns each into a current with a transconductor, and forms eight currents A cos(phi - k 45 deg), k
+= 0 to 7, in a phase combiner. A class-AB max core picks the largest of the eight, and an output mirror
+copies it into a 40 kohm res_high_po load. For a tone of amplitude A the largest of the eight phases lies
+between A cos(22.5 deg) and A, so OUT follows A with a ripple at eight times the tone frequency, on top of a
+small pedestal. The ripple is 8% for the static transfer and 8.7 to 8.8% with a 100 kHz tone, where each
+change of winner costs a little charge. Everything runs from one 1.62 to 1.98 V supply over -40 to 85 C on
+SKY130.
 
 ## Normal operation
 
@@ -48,15 +48,15 @@ tone.
 Current-mode" (Karbkaew, Kamsri, Songsataya, Riewruja), section 2.2. Each input has a max cell: M1 shares
 its gate with the diode Ma, and the follower M2 lets only the highest input drive that gate. A loser's M1
 current is steered off its node: M1's cascode hangs from a node X fed either from the input through the
-diode M6 or from VDD through M7, whose gate VRF sits a few subthreshold decades above the selector's
-common source S5. A loser's node therefore stays just below the winner, where its M6 passes its own
+diode M6 or from VDD through M7, whose gate VRF sits a few subthreshold decades above the selector's common
+source S5. Near a crossing a loser's node therefore stays just below the winner, where its M6 passes its own
 current, so a change of winner climbs about 0.15 V rather than starting from a clamp; the hand-over loses
 about 0.03 pC at a 20 uA tone. The clamp M3 still catches inputs that carry a negative current. Mc copies
-the winner's current out of node A. The minimum cell (M4, M5, Md and the IB2 tail) takes
-over when every input is negative: M5 steers IB2 towards the input with the highest node, the steered part
-sets the limiter gate VCM, and Md copies the limiters' current into node A. With every input negative the
-core therefore outputs the largest, least negative input, which is its second mode. The core is drawn
-(layout/maxcore.py), and every bench that uses it simulates its extraction.
+the winner's current out of node A. The minimum cell (M4, M5, Md and the IB2 tail) takes over when every
+input is negative: M5 steers IB2 towards the input with the highest node, the steered part sets the limiter
+gate VCM, and Md copies the limiters' current into node A. With every input negative the core therefore
+outputs the largest, least negative input, which is its second mode. The core is drawn (layout/maxcore.py),
+and every bench that uses it simulates its extraction.
 
 **Out mirror (kpm_outmirror).** A low-voltage cascode PMOS mirror supplies node A and copies its current
 1:1 into R_L. Its standing sink from NB keeps the diode on at zero input, and is the pedestal.
@@ -72,22 +72,23 @@ The published core runs from -+3 V in a 0.5 um process, with every transistor ma
 IB1 = 20 uA and IB2 = 0.5 uA. Three things do not survive the move to one 1.8 V supply.
 
 *Holding the cells at the edge of conduction.* The paper biases the clamp gate at about three threshold
-voltages above the input node's floor, so that M1 to M3 sit just at conduction. Three SKY130 thresholds
-with overdrive do not fit under 1.62 V at -40 C. We put M2, M3 and M5 in isolated p-wells with each body
-tied to its own source, which removes the body effect from the stack. VB1 is no longer a diode on a fixed
-IB1 but a replica of the winner stack (Ma and M2) with a wide clamp replica on top, fed with about 0.1 uA,
-so the clamps track the winner's own V_GS over process and temperature. The paper's losers sit on their
-clamps; here a positive loser is held by its own steering pair (M6, M7) a few n U_T below the winner, and
-only a negative input reaches its clamp. The winner node still needs 1.29 V at full scale at tt
-and 1.42 V at ss_cold, above the 1.25 V of the winner_node row, which stays open, so the
-combiner's P output is a single long device whose gate comes from a diode with a cascode replica at a
+voltages above the input node's floor, so that M1 to M3 sit just at conduction. Three SKY130 thresholds with
+overdrive do not fit under 1.62 V at -40 C. We put M2, M3 and M5 in isolated p-wells with each body tied to
+its own source, which removes the body effect from the stack. VB1 is no longer a diode on a fixed IB1 but a
+replica of the winner stack (Ma and M2) with a wide clamp replica on top, fed with about 0.1 uA, so the
+clamps track the winner's own V_GS over process and temperature. The paper's losers sit on their clamps;
+here a positive loser is held by its own steering pair (M6, M7), which supplies its deficit from VDD, so its
+node falls only as far as its current and deficit ask (0.95 V against the winner's 1.29 V with the winner at
++FS and the loser at 10 uA, tt), and only a negative input reaches its clamp. The winner node still needs
+1.29 V at full scale at tt and 1.42 V at ss_cold, above the 1.25 V of the winner_node row, which stays open,
+so the combiner's P output is a single long device whose gate comes from a diode with a cascode replica at a
 winner's level.
 
 *The mid-rail.* In the paper the input currents flow into nodes near ground, midway between the two
-supplies. Here
-no mid-rail near 0.9 V is made. The combiner's outputs are complementary current sources (a PMOS copy from
-VDD and a cascoded NMOS copy to VSS), so each core input floats at whatever the cell sets: about 1.2 V for
-a winner and 0.95 V for a loser held by its steering pair at tt. Node A sits one V_SG below VDD in the out mirror.
+supplies. Here no mid-rail near 0.9 V is made. The combiner's outputs are complementary current sources (a
+PMOS copy from VDD and a cascoded NMOS copy to VSS), so each core input floats at whatever the cell sets:
+about 1.2 V for a winner and 0.95 V for a loser held by its steering pair at tt. Node A sits one V_SG below
+VDD in the out mirror.
 
 *The two bias currents.* IB1 is gone with the fixed VB1 diode. The replica above does its job at a tiny
 fraction of the current, and its line is decoupled with about 0.13 pF of gate so that the clamps stay

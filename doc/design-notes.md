@@ -566,13 +566,14 @@ node only left the clamp once the deficit was down to tens of nanoamps, which at
 for: the clamp's last subthreshold decades carry too little current to charge 0.4 pF by 0.5 V in the
 time the tone gives. No fixed VB1 reaches the row: 0.3 V more gave 0.046 pC and flooded the tie.
 
-Fix: each cell steers its M1 current instead of clamping its node. M1's cascode hangs from a node X that
-is fed either from the input through the narrow diode M6 or from VDD through M7, whose gate VRF sits a few
+Fix: each cell steers its M1 current instead of clamping its node. M1's cascode hangs from a node X that is
+fed either from the input through the narrow diode M6 or from VDD through M7, whose gate VRF sits a few
 subthreshold decades above the selector's common source S5. The winner's M6 carries all of M1's current. A
 loser's M7 makes up its deficit, so the loser's node stays where its M6 passes its own current, just below
-the winner, and a new winner climbs about 0.15 V at the crossing. M3 still catches inputs that carry a
-negative current, so min mode is unchanged. VRF comes from MF, a wide diode on S5 fed with 1/57 of the M1
-current, so it falls at the small-amplitude tie and rises for a 20 uA hand-over.
+the winner near a crossing, and a new winner climbs about 0.15 V there. M3 still catches inputs that carry a
+negative current, so min mode keeps its figures (min_mode_error 0.083 uA at tt against 0.081 uA before). VRF
+comes from MF, a wide diode on S5 fed with 1/57 of the M1 current, so it falls at the small-amplitude tie
+and rises for a 20 uA hand-over.
 
 Attempts, each in a copy of the project, max core as its schematic:
 1. MF fed with a fixed 0.125 uA from RP: 0.026, 0.017 and 0.031 pC at tt, ss_cold and ff_hot, but the
