@@ -1,8 +1,8 @@
 # kokphasemax datasheet
 
 kokphasemax measures the amplitude of a low-IF signal for an AGC loop. It takes the I and Q voltages of the
-receiver, turns each into a current with a transconductor, and forms eight currents A cos(phi - k 45 deg), k
-= 0 to 7, in a phase combiner. A class-AB max core picks the largest of the eight, and an output mirror
+receiver, turns each into a current with a transconductor, and forms eight currents
+A cos(phi - k 45 deg), k = 0 to 7, in a phase combiner. A class-AB max core picks the largest of the eight, and an output mirror
 copies it into a 40 kohm res_high_po load. For a tone of amplitude A the largest of the eight phases lies
 between A cos(22.5 deg) and A, so OUT follows A with a ripple at eight times the tone frequency, on top of a
 small pedestal. The ripple is 8% for the static transfer and 8.7 to 8.8% with a 100 kHz tone, where each
