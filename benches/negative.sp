@@ -36,6 +36,7 @@ VS4 s4c 0 0.5
 * a transient step near a tie settles a few nA away from the operating point.
 .option reltol=1e-4
 
+.include $ROOT/benches/ramp.ctl
 .control
 set num_threads=1
 set maxerr_figure = neg_err_ua
@@ -43,26 +44,9 @@ set maxerr_runs = ( )
 set maxerr_ramp = ( )
 set maxerr_ramp_figure = neg_ramp_err_ua
 
-* sweep as a slow ramp, with a corner on every point
-* The kit runs ngspice in HSPICE compatibility mode, where a dc sweep solves each point from a cold start,
-* and on the extracted core every cold start needs gmin stepping. A transient goes on from the last
-* solution instead. Input 0 is ramped again at half the speed to show the ramp's own error. The held
-* inputs get a flat line with no corners, so both speeds take the same steps.
-let ramp_time = 10m
-
-* PWL pairs in one vector, times at even places and uA at odd ones
-let ramp_points = 81
-let ramp_index = vector(2 * ramp_points)
-let ramp_point = floor(ramp_index / 2)
-let ramp_is_value = ramp_index - 2 * ramp_point
-let ramp_times = (1 - ramp_is_value) * ramp_point * ramp_time / (ramp_points - 1)
-let ramp_sweep = ramp_times + ramp_is_value * (0.5 * ramp_point - 20)
-let ramp_slow = 2 * ramp_times + ramp_is_value * (0.5 * ramp_point - 20)
-let ramp_flat = ramp_point[0, 3] * (1 - ramp_is_value[0, 3])
+* sweep as a slow ramp (benches/ramp.ctl); input 0 is ramped again at half the speed to show the ramp's
+* own error, and the held inputs get a flat line with no corners
 let ramp_hold = ramp_flat - ramp_is_value[0, 3] * 20
-let ramp_step = ramp_time / (ramp_points - 1)
-let ramp_slow_time = 2 * ramp_time
-let ramp_slow_step = 2 * ramp_step
 
 * input 0 runs once more at the end, at half the speed
 set run = 0
