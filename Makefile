@@ -34,8 +34,8 @@ signoff: tools gds
 	  echo "time: $$config took $$(( $$(date +%s) - start )) s"; \
 	done
 
-# each block's shortest bench at the crossings of the specification's ranges, without mismatch, outside CI; every bench's
-# printout, misses too, is kept in build/crossings/BENCH.log for doc/crossings.md
+# each block's shortest bench at the crossings of the specification's ranges, without mismatch, outside
+# CI; every bench's printout, misses too, is kept in build/crossings/BENCH.log for doc/crossings.md
 CROSSINGS := ss_cold,ff_hot_low,fs_hot_low,sf_hot_low,ss_cold_low_rc,ff_hot_high_rc
 CROSSING_BENCHES := static negative tone settling gm_window offsets stability outmirror startup pd handover tie
 crossings: tools gds

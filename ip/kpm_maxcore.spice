@@ -7,8 +7,8 @@ XM1 D1 VA VSS VSS sky130_fd_pr__nfet_01v8 W=24 L=0.5 nf=8 ad=3.48 as=4.35 pd=26.
 XM1C X VC1 D1 VSS sky130_fd_pr__nfet_01v8 W=24 L=0.5 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9
 
 * M6 and M7 steer the M1 current
-* A loser's M1 current comes from VDD through M7 rather than out of its node, so the node stays a few
-* n U_T below the winner instead of falling onto the M3 clamp. M6 is kept narrow, so its V_GS grows with
+* A loser's M1 current comes from VDD through M7 rather than out of its node, so the node falls only as
+* far as its deficit asks and, near a crossing, stays just below the winner instead of on the M3 clamp. M6 is kept narrow, so its V_GS grows with
 * the current about as much as the M5 selector's does and the steering follows the amplitude.
 XM6 IN IN X X sky130_fd_pr__nfet_01v8 W=6 L=0.5 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 XM7 VDD VRF X X sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
