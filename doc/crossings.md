@@ -3,7 +3,8 @@
 The three sign-off corners take process, supply and temperature together. Before the corners count as
 closed, the benches below were run once at the crossings that the specification's ranges also allow: slow
 and cold, fast and hot at the low supply, the two skewed processes hot at the low supply, and the passives
-opposite the transistors. The runs are outside CI, made on commit ddd4167 with
+opposite the transistors. The runs are outside CI, made on commit a476346 (a run on ddd4167, the same
+circuit, printed the same figures) with
 
     make crossings
 

@@ -665,6 +665,19 @@ Not adopted; the row stays open with the design's figure. The core and the stand
 the worst sample; its floor is the bus-level offsets of the transconductors (offsets, above), whose area
 would slow the buses that settling rests on (R16).
 
+## The datasheet's plots stopped building
+
+Seen: `make datasheet` stopped after the tone run, and doc/figures.py then failed on the model bench's
+files ("no column v-sweep").
+
+Cause: `signoff sim` exits non-zero when a row is missed, and the tone bench now feeds the power_margin
+row, which is open; the make rule took that exit as a failed run. The model bench's sweeps became
+transient ramps, which write the pin voltages v_i and v_q where the DC sweeps wrote their sweep variable.
+
+Fix: the datasheet's runs count as failed only when they leave no table or a figure not measured, and the
+tone run there takes no mismatch samples; doc/figures.py reads the amplitude back from v_i and v_q over the
+drive's scale GM0. The plots and doc/records.md were made again on commit 318a923.
+
 ## Supply power above the margin: three attempts
 
 Seen: tone bench, tt, extracted core: 1.366 mW against the power_margin row's 1.25 mW (the limit over 1.2).
