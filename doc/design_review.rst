@@ -102,7 +102,7 @@ three attempts recorded in ``doc/design-notes.md``.
      - Min mode does not work beyond -3 uA
      - the core is not bidirectional
      - limiter sized for 1.25 FS at the VCM that the selector reaches; winner kept above the clamps
-     - negative bench, row min_mode_error (0.4 uA)
+     - negative bench, node A loaded by the out mirror and a 30 uA standing sink, row min_mode_error (0.4 uA)
      - 0.083 uA
      - 0.021 uA
      - 0.153 uA
@@ -284,8 +284,9 @@ winner node at ss_cold is what keeps a cascode off the P copies (R25).
 
 R6 and R12, the offsets and the linearity under mismatch. The worst core-input offset of 10 samples stays
 above 0.11 uA, and with the present draws one sample (sample 7, 0.277 uA of offset) puts linearity_mismatch
-at 1.15 dB; the design before the steered core reads 1.02 dB on the same draws. The max reads the largest
-offset in full at zero tone but hardly at 2 uA, so the row rests on the offsets' spread. Meeting it needs
+at 1.15 dB; the design before the steered core reads 1.02 dB on the same draws. These are whole-tone-period
+means; single ripple-period means miss in most samples. The max reads the largest offset in full at zero
+tone but hardly at 2 uA, so the row rests on the offsets' spread. Meeting it needs
 the transconductors' bus-level offsets lower, which needs area on the buses that settling rests on (R16);
 the attempts are in the design notes.
 

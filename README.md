@@ -5,7 +5,9 @@ kokphasemax is a current-mode envelope detector for the AGC loop of a low-IF rec
 combiner forms eight currents A cos(phi - k 45 deg), and a class-AB bidirectional 8-input max core picks the
 largest. Its output follows the I/Q amplitude with a ripple of 7.8% at eight times the tone frequency, and an
 output mirror copies it into a res_high_po load that stands for the AGC filter input. With every input
-negative the same core works as a minimum circuit, its second mode.
+negative the same core works as a minimum circuit, its second mode, when node A is loaded by a sink that
+takes the current the core returns. The out mirror of kokphasemax can only source, so its OUT has no second
+mode.
 
 The max core is ported from "Bi-directional Multiple-Input Maximum Circuit in Current-mode" (Karbkaew,
 Kamsri, Songsataya, Riewruja), section 2.2, from a -+3 V, 0.5 um process to a single 1.8 V supply.
@@ -34,7 +36,7 @@ is signed off.
 | Static max error | at most 0.4 uA | 0.051 | 0.026 | 0.083 | met | extracted core |
 | Envelope ripple, 20 uA tone | at most 12% | 8.79 | 8.73 | 8.81 | met | extracted core |
 | Envelope linearity, 2 to 20 uA | at most 1 dB | 0.54 | 0.45 | 0.63 | met | extracted core |
-| Linearity under mismatch, 10 samples | at most 1 dB | 0.55 to 1.15 | | | missed in one sample (open) | extracted core |
+| Linearity under mismatch, 10 samples | at most 1 dB | 0.55 to 1.15 | | | missed: in one sample of ten with whole-tone-period means, in most samples with single ripple-period means (open) | extracted core |
 | Max-path bandwidth | at least 20 MHz | | 50.4 | | met | extracted core |
 | Settling to 2%, 2 to 20 uA and back | at most 1000 ns | 878 | 863 | 913 | met | extracted core |
 | Supply power, 20 uA tone | at most 1.5 mW | 1.37 | | | met | extracted core |

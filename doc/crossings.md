@@ -35,7 +35,7 @@ ripple_mismatch are judged at tt only, in CI.
 
 ## The max core: static and negative sweeps, hand-over, tie, loops
 
-| Corner | static_error, uA | driver_window, mV | v_win at +FS, V | min_mode_error, uA | limiter_standing, uA | stability, least deg |
+| Corner | static_error, uA | driver_window, mV | v_win at +FS, V | min_mode_error, uA, node A loaded by the out mirror and a 30 uA standing sink | limiter_standing, uA | stability, least deg |
 |---|---|---|---|---|---|---|
 | ss_cold | 0.026 | 75.9 | 1.418 | 0.021 | 0.534 | 56.3 |
 | ff_hot_low | 0.066 | 169.6 | 1.177 | 0.172 | 0.520 | 53.4 |

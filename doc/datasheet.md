@@ -23,8 +23,9 @@ goes to its off rail and OUT falls to 0 V. After PD falls, OUT is within 2% of i
 OUT is the voltage across R_L, so it reads R_L times the sum of three currents: the out mirror's own
 standing current (the pedestal, 2.3 uA), the 1 uA standing current that the combiner puts into every core
 input, and the envelope. At zero input OUT sits at 0.137 V, and with a 20 uA tone its mean is 0.90 V at tt.
-The AGC filter that follows should take the mean over at least one ripple period (1.25 us at 100 kHz) and
-subtract the zero-input level, which is how the linearity figures below are read.
+The linearity figures below are means over one whole tone period (eight ripple periods, 10 us at 100 kHz),
+with the zero-input level subtracted. Under mismatch the eight ripple periods differ. A mean over a single
+ripple period, as the specification defines the row, misses 1 dB in most samples at tt, ss_cold and ff_hot.
 
 The envelope settles within 2% in 0.9 us after a step from 2 to 20 uA and back. The output pole is set by
 the bus poles of the transconductors (about 0.8 MHz) more than by R_L and C_L (40 ns). The max path alone,
@@ -55,8 +56,11 @@ about 0.03 pC at a 20 uA tone. The clamp M3 still catches inputs that carry a ne
 the winner's current out of node A. The minimum cell (M4, M5, Md and the IB2 tail) takes over when every
 input is negative: M5 steers IB2 towards the input with the highest node, the steered part sets the limiter
 gate VCM, and Md copies the limiters' current into node A. With every input negative the core therefore
-outputs the largest, least negative input, which is its second mode. The core is drawn (layout/maxcore.py),
-and every bench that uses it simulates its extraction.
+outputs the largest, least negative input, which is its second mode. This needs a load on node A that can
+sink the returned current, such as the negative bench's 30 uA standing sink. kokphasemax's own out mirror
+can only source. With every input negative, its output stops at the mirror's standing current, so OUT shows
+no second mode. In use, the eight inputs come in plus and minus pairs and are never all negative. The core
+is drawn (layout/maxcore.py), and every bench that uses it simulates its extraction.
 
 **Out mirror (kpm_outmirror).** A low-voltage cascode PMOS mirror supplies node A and copies its current
 1:1 into R_L. Its standing sink from NB keeps the diode on at zero input, and is the pedestal.
@@ -110,7 +114,7 @@ schematic) and from the static and negative benches of the CI run of 318a923 (ex
 | bus standing current S | 15.4 uA | zero input |
 | bias lines NB, PB, NC, PC | 0.76, 0.52, 0.89, 0.23 V | |
 | winning core input, a losing one | 1.29 V, 0.95 V | input 0 at +FS, others at 10 uA |
-| winning core input in min mode | 0.94 V | input 0 at -10 uA, others at -FS |
+| winning core input in min mode | 0.94 V | input 0 at -10 uA, others at -FS, node A loaded by the out mirror and a 30 uA standing sink |
 | node A, OUT | 0.74 V, 0.49 V | i_out = 10 uA |
 | node A | 0.68 V | i_out = 25 uA |
 | out mirror supply current | 24.5 uA, 44.5 uA | i_out = 10 uA, 20 uA |
@@ -131,9 +135,9 @@ schematic) and from the static and negative benches of the CI run of 318a923 (ex
 
 Every figure below comes from the CI run of commit 318a923, whose `signoff run` simulates every row at
 tt, ss_cold and ff_hot, with 10 fixed-seed mismatch samples at tt where a row asks for them. The rows are
-signoff's spec/table.md of that run. "Extracted core" means
-the max core is its C-only extraction and the other blocks are schematics with estimated wire loads; the
-offsets and the transconductor rows do not use the core. Rows named R1 to R26 are the project's own, from
+signoff's spec/table.md of that run, with the R10 row's condition as signoff/kokphasemax.toml now words
+it. "Extracted core" means the max core is its C-only extraction and the other blocks are schematics with
+estimated wire loads; the offsets and the transconductor rows do not use the core. Rows named R1 to R26 are the project's own, from
 the design review (doc/design_review.rst). A missed row stands in signoff/pending with its attempts.
 
 | Row | Limit | Worst (where) | Range over corners | Status | View |
@@ -160,7 +164,7 @@ the design review (doc/design_review.rst). A missed row stands in signoff/pendin
 | R3: least V_DS - V_dsat in the transconductor over +-1.25 FS at its common mode | at least 50 mV | 53.897 (ff_hot) | 53.897 to 74.419 | met | schematic |
 | R3: every transconductor device saturated with the input common mode 0.1 V low | at least 0 mV | 53.535 (ff_hot) | 53.535 to 73.991 | met | schematic |
 | R3: every transconductor device saturated with the input common mode 0.1 V high | at least 0 mV | 54.2 (ff_hot) | 54.2 to 74.766 | met | schematic |
-| R10: core output against the max with every other input at -FS, input swept -FS..+FS, ties +-1 uA excluded | at most 0.4 uA | 0.15336 (ff_hot) | 0.020975 to 0.15336 | met | extracted core |
+| R10: core output against the max with every other input at -FS, input swept -FS..+FS, ties +-1 uA excluded, node A loaded by the out mirror and a 30 uA standing sink | at most 0.4 uA | 0.15336 (ff_hot) | 0.020975 to 0.15336 | met | extracted core |
 | R13: largest M4 limiter current in max mode on the negative sweep | at most 1 uA | 0.57272 (ff_hot) | 0.53365 to 0.57272 | met | extracted core |
 | R8, R16: largest distance of a wake-up switch's gate from its off rail 3 to 7 us after power-down ends | at most 100 mV | 0.95679 (ff_hot) | 0.19128 to 0.95679 | met | extracted core |
 | R4: drain of the winner's M1 against Mc's, input 0 at +FS | at least -20, at most 20 mV | -3.4728 (ff_hot) | -3.4728 to 2.0856 | met | extracted core |
@@ -176,6 +180,9 @@ the design review (doc/design_review.rst). A missed row stands in signoff/pendin
 | R22: settling with the limit's margin of 1.2 | at most 830 ns | 912.5 (ff_hot) | 862.5 to 912.5 | missed | extracted core |
 | R22: supply power with the limit's margin of 1.2 | at most 1.25 mW | 1.3677 (tt) | 1.3677 | missed | extracted core |
 | R26: supply current in power-down beyond IREF, from a transient 14 to 19 us after PD rises | at most 1 uA | 0.63171 (ff_hot) | 0.07826 to 0.63171 | met | extracted core |
+
+Linearity under mismatch is missed: in one sample of ten with whole-tone-period means, in most samples with
+single ripple-period means.
 
 ## Curves
 
