@@ -285,10 +285,10 @@ winner node at ss_cold is what keeps a cascode off the P copies (R25).
 R6 and R12, the offsets and the linearity under mismatch. The worst core-input offset of 10 samples stays
 above 0.11 uA, and with the present draws one sample (sample 7, 0.277 uA of offset) puts linearity_mismatch
 at 1.15 dB; the design before the steered core reads 1.02 dB on the same draws. These are whole-tone-period
-means; single ripple-period means miss in most samples. The max reads the largest offset in full at zero
-tone but hardly at 2 uA, so the row rests on the offsets' spread. Meeting it needs
-the transconductors' bus-level offsets lower, which needs area on the buses that settling rests on (R16);
-the attempts are in the design notes.
+means; single ripple-period means miss in most samples. The max reads the largest offset in full at zero tone
+but hardly at 2 uA, so the row rests on the offsets' spread. Meeting it needs the transconductors' bus-level
+offsets lower, which needs area on the buses that settling rests on (R16); the attempts are in the design
+notes.
 
 R17, the ripple under mismatch. Without mismatch the ripple is 8.55 to 9.49% at every corner and
 crossing. Under mismatch each sector's level is its input's current times Mc over its own M1, so M1's

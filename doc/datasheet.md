@@ -133,12 +133,13 @@ schematic) and from the static and negative benches of the CI run of 318a923 (ex
 
 ## Results
 
-Every figure below comes from the CI run of commit 318a923, whose `signoff run` simulates every row at
-tt, ss_cold and ff_hot, with 10 fixed-seed mismatch samples at tt where a row asks for them. The rows are
-signoff's spec/table.md of that run, with the R10 row's condition as signoff/kokphasemax.toml now words
-it. "Extracted core" means the max core is its C-only extraction and the other blocks are schematics with
-estimated wire loads; the offsets and the transconductor rows do not use the core. Rows named R1 to R26 are the project's own, from
-the design review (doc/design_review.rst). A missed row stands in signoff/pending with its attempts.
+Every figure below comes from the CI run of commit 318a923, whose `signoff run` simulates every row at tt,
+ss_cold and ff_hot, with 10 fixed-seed mismatch samples at tt where a row asks for them. The rows are
+signoff's spec/table.md of that run, with the R10 row's condition as signoff/kokphasemax.toml now words it.
+"Extracted core" means the max core is its C-only extraction and the other blocks are schematics with
+estimated wire loads; the offsets and the transconductor rows do not use the core. Rows named R1 to R26 are
+the project's own, from the design review (doc/design_review.rst). A missed row stands in signoff/pending
+with its attempts.
 
 | Row | Limit | Worst (where) | Range over corners | Status | View |
 |---|---|---|---|---|---|
